@@ -1,0 +1,210 @@
+"""The process kit as read from $PDK_ROOT: model bins, manufacturing grid, GDS layers, via rules.
+
+Numbers that the kit ships are read from its files at run time (models from libs.tech/combined, the grid
+and current densities from the technology LEF, layer numbers from KLayout's layer properties). Rule values
+that no kit file states in a machine-readable form are named constants below, each with its rule name
+from the SKY130 periphery rules.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+# The kits this library knows: its name in specifications -> the variant folder under $PDK_ROOT.
+KITS = {"sky130": "sky130A"}
+
+# Devices the library may draw; the model subcircuit is sky130_fd_pr__<device>.
+DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_03v3_nvt")
+
+# Layout rules (um) used by the placer and router; names are the SKY130 periphery rule names.
+RULES = {
+    "li.width": 0.17,            # li.1
+    "li.space": 0.17,            # li.3
+    "mcon.size": 0.17,           # ct.1
+    "mcon.space": 0.19,          # ct.2
+    "met1.enc_mcon": 0.03,       # ct.4 / m1.4
+    "met1.enc_mcon_adj": 0.06,   # m1.5, one of two adjacent sides
+    "met1.width": 0.14,          # m1.1
+    "met1.space": 0.14,          # m1.2
+    "via.size": 0.15,            # via.1a
+    "via.space": 0.17,           # via.2
+    "met1.enc_via": 0.055,       # via.4a
+    "met1.enc_via_adj": 0.085,   # via.5a
+    "met2.enc_via": 0.055,       # m2.4
+    "met2.enc_via_adj": 0.085,   # m2.5
+    "met2.width": 0.14,          # m2.1
+    "met2.space": 0.14,          # m2.2
+    "licon.size": 0.17,          # licon.1
+    "licon.space": 0.17,         # licon.2
+    "tap.enc_licon": 0.06,       # licon.5c (on tap, across the ring)
+    "li.enc_licon": 0.08,        # li.5, one of two adjacent sides
+    "implant.enc_tap": 0.125,    # nsdm.10b / psdm.10b
+    "nwell.enc_ntap": 0.18,      # nwell.5
+    "difftap.space": 0.27,       # difftap.3
+}
+
+
+class KitError(ValueError):
+    """A kit, model file or model bin that is missing or refuses a size."""
+
+
+@dataclass(frozen=True)
+class Bin:
+    index: int
+    lmin: float  # um
+    lmax: float
+    wmin: float
+    wmax: float
+
+    def holds(self, w: float, l: float) -> bool:
+        # ngspice selects a bin with lmin <= l < lmax and wmin <= w < wmax.
+        eps = 1e-9
+        return self.lmin - eps <= l < self.lmax - eps and self.wmin - eps <= w < self.wmax - eps
+
+
+@dataclass
+class Kit:
+    name: str
+    root: Path                      # $PDK_ROOT/<variant>
+    grid: float                     # um
+    bins: dict = field(default_factory=dict)      # device -> [Bin]
+    layers: dict = field(default_factory=dict)    # "met1.drawing" -> (layer, datatype)
+    dc_density: dict = field(default_factory=dict)  # "met1" -> mA/um (or mA per cut for vias)
+
+    def layer(self, name: str) -> tuple[int, int]:
+        if name not in self.layers:
+            raise KitError(f"layer {name!r} is not in the kit's layer properties")
+        return self.layers[name]
+
+    def model_name(self, device: str) -> str:
+        return f"sky130_fd_pr__{device}"
+
+    def check_size(self, device: str, w_finger: float, l: float) -> Bin:
+        """The model bin that holds one finger of (w_finger, l); KitError naming the allowed range."""
+        if device not in self.bins:
+            raise KitError(f"device {device!r} is not one of {', '.join(DEVICES)}")
+        for b in self.bins[device]:
+            if b.holds(w_finger, l):
+                return b
+        bins = self.bins[device]
+        lo_l = min(b.lmin for b in bins)
+        hi_l = max(b.lmax for b in bins)
+        at_l = [b for b in bins if b.lmin - 1e-9 <= l < b.lmax - 1e-9]
+        if not at_l:
+            raise KitError(f"l = {l:g} um is outside the model bins of {device}: "
+                           f"{lo_l:g} <= l < {hi_l:g} um")
+        lo_w = min(b.wmin for b in at_l)
+        hi_w = max(b.wmax for b in at_l)
+        raise KitError(f"w per finger = {w_finger:g} um is outside the model bins of {device} at "
+                       f"l = {l:g} um: {lo_w:g} <= w/nf < {hi_w:g} um")
+
+    def on_grid(self, value: float) -> bool:
+        n = value / self.grid
+        return abs(n - round(n)) < 1e-6
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def _model_files(lib: Path) -> list[Path]:
+    """The files that section tt of the combined library includes."""
+    if not lib.is_file():
+        raise KitError(f"model library {lib} is missing")
+    text = lib.read_text()
+    m = re.search(r"^\.lib\s+tt\s*$(.*?)^\.endl\s+tt", text, re.M | re.S)
+    if not m:
+        raise KitError(f"{lib}: no section 'tt'")
+    files = []
+    for inc in re.findall(r"^\.include\s+(\S+)", m.group(1), re.M):
+        p = lib.parent / inc.strip('"')
+        if not p.is_file():
+            raise KitError(f"{lib}: included model file {p} is missing")
+        files.append(p)
+    return files
+
+
+_NUM = r"([-+0-9.eE]+)"
+
+
+def parse_bins(text: str, device: str) -> list[Bin]:
+    """Bins of one device from the text of a model file that defines its subcircuit."""
+    m = re.search(r"^\.subckt\s+sky130_fd_pr__%s\s.*?^\.ends" % re.escape(device), text, re.M | re.S)
+    if not m:
+        return []
+    body = m.group(0)
+    inst = re.search(r"^M\S*\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.M)
+    if not inst:
+        raise KitError(f"subcircuit sky130_fd_pr__{device} has no transistor line")
+    base = inst.group(1)
+    bins = []
+    for mm in re.finditer(r"^\.model\s+%s\.(\d+)\s+\w+\s*(.*?)(?=^\.model|\Z)" % re.escape(base), body,
+                          re.M | re.S):
+        head = mm.group(2)[:400]
+        vals = {}
+        for key in ("lmin", "lmax", "wmin", "wmax"):
+            k = re.search(r"\b%s\s*=\s*%s" % (key, _NUM), head)
+            if not k:
+                raise KitError(f"model {base}.{mm.group(1)} has no {key}")
+            vals[key] = float(k.group(1)) * 1e6
+        bins.append(Bin(int(mm.group(1)), **vals))
+    if not bins:
+        raise KitError(f"subcircuit sky130_fd_pr__{device} has no binned models of {base}")
+    return sorted(bins, key=lambda b: (b.lmin, b.wmin))
+
+
+def _parse_lyp(path: Path) -> dict:
+    if not path.is_file():
+        raise KitError(f"layer properties {path} are missing")
+    layers = {}
+    for name, num, dt in re.findall(r"<name>\s*([\w.]+)\s*-\s*(\d+)/(\d+)\s*</name>", path.read_text()):
+        layers[name] = (int(num), int(dt))
+    if "met1.drawing" not in layers:
+        raise KitError(f"{path}: no met1.drawing layer")
+    return layers
+
+
+def _parse_tlef(path: Path) -> tuple[float, dict]:
+    if not path.is_file():
+        raise KitError(f"technology LEF {path} is missing")
+    text = path.read_text()
+    g = re.search(r"^\s*MANUFACTURINGGRID\s+%s\s*;" % _NUM, text, re.M)
+    if not g:
+        raise KitError(f"{path}: no MANUFACTURINGGRID")
+    dens = {}
+    for m in re.finditer(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1", text, re.M | re.S):
+        d = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+%s" % _NUM, m.group(2))
+        if d:
+            dens[m.group(1)] = float(d.group(1))
+    return float(g.group(1)), dens
+
+
+@lru_cache(maxsize=None)
+def load(name: str = "sky130") -> Kit:
+    if name not in KITS:
+        raise KitError(f"kit {name!r} is unknown; this library knows: {', '.join(KITS)}")
+    root = pdk_root() / KITS[name]
+    if not root.is_dir():
+        raise KitError(f"kit {name!r}: {root} is missing")
+    lib = root / "libs.tech" / "combined" / "sky130.lib.spice"
+    files = _model_files(lib)
+    bins = {}
+    for dev in DEVICES:
+        for f in files:
+            text = f.read_text()
+            if f"sky130_fd_pr__{dev} " in text or f"sky130_fd_pr__{dev}\n" in text:
+                found = parse_bins(text, dev)
+                if found:
+                    bins[dev] = found
+                    break
+        if dev not in bins:
+            raise KitError(f"no model of sky130_fd_pr__{dev} in the files of {lib}")
+    grid, dens = _parse_tlef(root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
+    layers = _parse_lyp(root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
+    return Kit(name=name, root=root, grid=grid, bins=bins, layers=layers, dc_density=dens)
