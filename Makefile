@@ -10,7 +10,7 @@ GDS   := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/gds/%_abut.gds)
 NET   := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%_abut.spice)
 
 .PHONY: all gds netlist extract lef sym va datasheet signoff test clean
-all: gds netlist
+all: gds netlist extract
 
 gds: $(GDS)
 netlist: $(NET)

@@ -65,3 +65,31 @@ def test_one_garbled_file_stops_a_build_before_drawing(tmp_path):
     out = tmp_path / "build"
     assert main(["build", str(GOOD[0]), str(CASES / "garbled" / "odd_fingers.py"), "--out", str(out)]) != 0
     assert not out.exists()
+
+
+def _pair(**over):
+    from flatfold.primitives.pair import Pair
+    base = dict(name="p", device="pfet_01v8_lvt", w=8.0, l=0.35, fingers=4, pattern="ABBA", dummies=1, ring="ntap",
+                nets={"da": "DA", "db": "DB", "ga": "GA", "gb": "GB", "s": "S", "body": "VDD"})
+    base.update(over)
+    return Pair(**base)
+
+
+@pytest.mark.parametrize("over,field", [
+    (dict(dummies=5), "dummies"),                                   # just above 4
+    (dict(rows=9, pattern="AB"), "rows"),                           # just above 8
+    (dict(current={"S": 0.1}), "current"),                          # at the 0.1 A bound, which is excluded
+    (dict(current={"S": 0.0}), "current"),
+    (dict(current={"X": 1e-4}), "current"),                         # not one of the pair's nets
+    (dict(w=4.38), "w"),                                            # W/nf 1.095 um, just below 1.1 um
+    (dict(nets={"da": "DA", "db": "DA", "ga": "GA", "gb": "GB", "s": "S", "body": "VDD"}), "nets"),
+])
+def test_limits_just_past_refused(over, field):
+    with pytest.raises(spec.SpecError) as e:
+        _pair(**over).validate("inline")
+    assert e.value.field == field
+
+
+@pytest.mark.parametrize("over", [dict(dummies=4), dict(w=4.4), dict(current={"S": 0.099})])
+def test_limits_just_inside_accepted(over):
+    _pair(**over).validate("inline")
