@@ -27,13 +27,13 @@ lef sym va datasheet:
 	@echo "make $@: not built yet; see signoff/pending (flatfold:view:...)"; exit 1
 
 signoff: gds netlist
-	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run -v signoff/primitives.toml
+	$(SIGNOFF) run -v signoff/ota.toml
 
 test: gds netlist
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run signoff/primitives.toml
-	$(SIGNOFF) run signoff/ota.toml
+	$(SIGNOFF) run -v signoff/primitives.toml
+	$(SIGNOFF) run -v signoff/ota.toml
 
 clean:
 	rm -rf build
