@@ -6,7 +6,6 @@ generator's arithmetic (finger pitch, dogbone pads, interleaved gate contacts at
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 

@@ -21,7 +21,7 @@ import klayout.db as db
 from .. import device as devgeom
 from .. import kit as kitmod
 from .. import magic
-from ..route import R, Painter, mcon, nm, ring, via1
+from ..route import R, Painter, mcon, ring, via1
 from ..spec import SpecError
 
 ROLES = ("da", "db", "ga", "gb", "s", "body")
@@ -35,6 +35,12 @@ ROW_SPACE = 400         # nm between the outer gate straps of neighbouring rows
 KEEP_OUT = 400          # nm from the devices to the trunks, and from everything to the ring
 RISER_W = 290           # nm: mcon 0.17 with 0.06 enclosure across, so 0.03 suffices along
 BOUNDARY_MARGIN = 180   # nm from the tap to the boundary (n-well enclosure of the n+ tap)
+PAD_TO_STRAP = 100      # nm from the gate pads to the inner gate straps
+COL_HALF = (R["via.size"] + 2 * R["met1.enc_via"]) // 2   # a column's met1 stripe holds a via
+MCON_HALF = R["mcon.size"] // 2
+# Straps stop short of the column ends so that a via keeps met1's larger enclosure along the column.
+BAND_INSET = R["met1.enc_via_adj"] - R["met2.enc_via"]
+MIN_STRAP = R["via.size"] + 2 * R["met2.enc_via"]
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
@@ -221,14 +227,14 @@ class Pair:
         pads_b = [g.pads["b"] for g in ug.gates if "b" in g.pads]
         pad_top = max(b.top for b in pads_t) - yc0
         pad_bot = min(b.bottom for b in pads_b) - yc0
-        in_t = (pad_top + 100, pad_top + 100 + GATE_STRAP_W)
+        in_t = (pad_top + PAD_TO_STRAP, pad_top + PAD_TO_STRAP + GATE_STRAP_W)
         out_t = (in_t[1] + GATE_STRAP_SPACE, in_t[1] + GATE_STRAP_SPACE + GATE_STRAP_W)
-        in_b = (pad_bot - 100 - GATE_STRAP_W, pad_bot - 100)
+        in_b = (pad_bot - PAD_TO_STRAP - GATE_STRAP_W, pad_bot - PAD_TO_STRAP)
         out_b = (in_b[0] - GATE_STRAP_SPACE - GATE_STRAP_W, in_b[0] - GATE_STRAP_SPACE)
         row_pitch = (out_t[1] - out_b[0]) + ROW_SPACE
-        band = (li_lo + 30, li_hi - 30)
+        band = (li_lo + BAND_INSET, li_hi - BAND_INSET)
         ws = ((band[1] - band[0] - 2 * STRAP_SPACE) // 3) // 10 * 10
-        if ws < 260:
+        if ws < MIN_STRAP:
             raise ValueError(f"{self.name}: source/drain straps of {ws} nm do not hold a via")
         gap = ((band[1] - band[0] - 3 * ws) // 2) // 5 * 5
         sd_straps = {"da": (band[0], band[0] + ws), "s": (band[0] + ws + gap, band[0] + 2 * ws + gap),
@@ -266,7 +272,7 @@ class Pair:
             # Source/drain columns: li stripe, mcons, met1 stripe.
             for x in xs:
                 role, b = columns[x]
-                m1 = db.Box(x - 130, b.bottom, x + 130, b.top)
+                m1 = db.Box(x - COL_HALF, b.bottom, x + COL_HALF, b.top)
                 p.box("met1.drawing", m1)
                 mcon(p, b, m1)
                 col_m1.append((role, m1, yc))
@@ -282,11 +288,14 @@ class Pair:
                 for side, pad in gt.pads.items():
                     strap = (in_t if role == "ga" else out_t) if side == "t" else (in_b if role == "gb" else out_b)
                     cx = gt.x
-                    p.box("mcon.drawing", db.Box(cx - 85, pad.center().y - 85, cx + 85, pad.center().y + 85))
+                    cy = pad.center().y
+                    p.box("mcon.drawing", db.Box(cx - MCON_HALF, cy - MCON_HALF, cx + MCON_HALF, cy + MCON_HALF))
                     if side == "t":
-                        riser = db.Box(cx - RISER_W // 2, pad.center().y - 85 - 30, cx + RISER_W // 2, yc + strap[1] + 30)
+                        riser = db.Box(cx - RISER_W // 2, cy - MCON_HALF - R["met1.enc_mcon"], cx + RISER_W // 2,
+                                       yc + strap[1] + BAND_INSET)
                     else:
-                        riser = db.Box(cx - RISER_W // 2, yc + strap[0] - 30, cx + RISER_W // 2, pad.center().y + 85 + 30)
+                        riser = db.Box(cx - RISER_W // 2, yc + strap[0] - BAND_INSET, cx + RISER_W // 2,
+                                       cy + MCON_HALF + R["met1.enc_mcon"])
                     p.box("met1.drawing", riser)
                     risers.append((role, riser, db.Box(riser.left, yc + strap[0], riser.right, yc + strap[1])))
             # Dummy gates: li bar from the outer column over the dummy pads, on each side that has them.
@@ -302,10 +311,11 @@ class Pair:
                     else:
                         bar = db.Box(min(b.left for b in pads), pads[0].bottom, col.right, pads[0].top)
                     p.box("li1.drawing", bar)
+                    # The outer column's li stripe, extended to meet the bar.
                     if side == "t":
-                        p.box("li1.drawing", db.Box(col.left, col.top - 10, col.right, bar.top))
+                        p.box("li1.drawing", db.Box(col.left, col.top, col.right, bar.top))
                     else:
-                        p.box("li1.drawing", db.Box(col.left, bar.bottom, col.right, col.bottom + 10))
+                        p.box("li1.drawing", db.Box(col.left, bar.bottom, col.right, col.bottom))
 
         # Trunks: S, DA, GA on the left; S, DB, GB on the right (inner to outer).
         dev_box = top.bbox()
