@@ -2,26 +2,39 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 export FLATFOLD_JOBS ?= 2
+export PDK_ROOT ?= /opt/pdk
 
 CASES := $(wildcard tests/cases/good/*.py)
 CELLS := $(basename $(notdir $(CASES)))
 LIB   := $(wildcard flatfold/*.py flatfold/primitives/*.py)
+STAMP := build/.installed
 GDS   := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/gds/%_abut.gds)
 NET   := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%_abut.spice)
 
-.PHONY: all gds netlist extract lef sym va datasheet signoff test clean
+.PHONY: all gds netlist extract area lef sym va datasheet signoff test clean
 all: gds netlist extract
 
 gds: $(GDS)
 netlist: $(NET)
 
+# Python packages
+$(STAMP): pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e .
+	@mkdir -p $(@D)
+	touch $@
+
 # One spec file makes the primitive and its abutment composite, GDS and netlist together.
-build/gds/%.gds build/netlist/%.spice build/gds/%_abut.gds build/netlist/%_abut.spice &: tests/cases/good/%.py $(LIB)
+build/gds/%.gds build/netlist/%.spice build/gds/%_abut.gds build/netlist/%_abut.spice &: tests/cases/good/%.py $(LIB) | $(STAMP)
 	$(PYTHON) -m flatfold build $< --out build
 
 # Extracted netlists, as signoff's checks simulate them (build/extracted/CELL.spice).
 extract: gds netlist
 	$(SIGNOFF) extract signoff/primitives.toml
+
+# Area of each case against the kit generator's own device with its ring (doc/area.md, committed).
+area: gds
+	$(PYTHON) -m flatfold area $(CASES) --out build > build/area.md
+	mv build/area.md doc/area.md
 
 lef sym va datasheet:
 	@echo "make $@: not built yet; see signoff/pending (flatfold:view:...)"; exit 1

@@ -1,12 +1,3 @@
-"""flatfold command line.
-
-    python3 -m flatfold build SPEC.py [SPEC.py ...] [--out build]   GDS and netlist of each primitive and
-                                                                    of its abutment composite
-    python3 -m flatfold check SPEC.py [SPEC.py ...]                 validate only; writes nothing
-
-Every spec is read and validated before anything is drawn; a refused spec writes nothing. Outputs are
-written under temporary names and renamed, so a failed run leaves no partial GDS and no stale netlist.
-"""
 from __future__ import annotations
 
 import argparse
@@ -15,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import composite, magic
+from . import area, composite, magic
 from . import kit as kitmod
 from .spec import SpecError, load
 
@@ -56,17 +47,37 @@ def build(files: list[str], out: Path) -> None:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="flatfold")
+    ap = argparse.ArgumentParser(
+        prog="flatfold",
+        description="Every spec is read and validated before anything is drawn, and a refused spec writes "
+                    "nothing. Outputs are written under temporary names and renamed, so a failed run leaves "
+                    "no partial GDS and no stale netlist.")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("build")
-    b.add_argument("specs", nargs="+")
-    b.add_argument("--out", default="build")
-    c = sub.add_parser("check")
-    c.add_argument("specs", nargs="+")
+    b = sub.add_parser("build", help="GDS and netlist of each primitive and of its abutment composite")
+    b.add_argument("specs", nargs="+", metavar="SPEC.py")
+    b.add_argument("--out", default="build", help="output folder, default build")
+    c = sub.add_parser("check", help="validate only, writes nothing")
+    c.add_argument("specs", nargs="+", metavar="SPEC.py")
+    r = sub.add_parser("area", help="area of each built primitive against the kit generator's own device "
+                                    "with its guard ring, as a markdown table")
+    r.add_argument("specs", nargs="+", metavar="SPEC.py")
+    r.add_argument("--out", default="build", help="the build folder of the primitives, default build")
     a = ap.parse_args(argv)
     try:
+        # Check PDK_ROOT before reading specs. Validation would report it as a refused kit field.
+        kitmod.pdk_root()
         if a.cmd == "build":
             build(a.specs, Path(a.out))
+        elif a.cmd == "area":
+            rows = []
+            for f in a.specs:
+                for s in load(f):
+                    gds = Path(a.out) / "gds" / f"{s.name}.gds"
+                    if not gds.is_file():
+                        raise SpecError(f, "name", f"{gds} is not built; run flatfold build first")
+                    cell, ref = area.compare(s, gds, Path(a.out) / "devices")
+                    rows.append((s.name, area.kit_reference(s).cell, cell, ref))
+            print(area.report(rows, "flatfold area " + " ".join(a.specs)), end="")
         else:
             for f in a.specs:
                 for s in load(f):
@@ -74,7 +85,10 @@ def main(argv=None) -> int:
     except SpecError as e:
         print(f"flatfold: refused: {e}", file=sys.stderr)
         return 2
-    except (kitmod.KitError, magic.MagicError) as e:
+    except kitmod.KitError as e:
+        print(f"flatfold: kit: {e}", file=sys.stderr)
+        return 1
+    except magic.MagicError as e:
         print(f"flatfold: {e}", file=sys.stderr)
         return 1
     return 0

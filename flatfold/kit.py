@@ -1,10 +1,3 @@
-"""The process kit as read from $PDK_ROOT: model bins, manufacturing grid, GDS layers, via rules.
-
-Numbers that the kit ships are read from its files at run time (models from libs.tech/combined, the grid
-and current densities from the technology LEF, layer numbers from KLayout's layer properties). Rule values
-that no kit file states in a machine-readable form are named constants below, each with its rule name
-from the SKY130 periphery rules.
-"""
 from __future__ import annotations
 
 import os
@@ -37,6 +30,13 @@ RULES = {
     "met2.enc_via_adj": 0.085,   # m2.5
     "met2.width": 0.14,          # m2.1
     "met2.space": 0.14,          # m2.2
+    "via2.size": 0.2,            # via2.1a
+    "via2.space": 0.2,           # via2.2
+    "met2.enc_via2": 0.04,       # via2.4
+    "met2.enc_via2_adj": 0.085,  # via2.4a
+    "met3.enc_via2": 0.065,      # m3.4
+    "met3.width": 0.3,           # m3.1
+    "met3.space": 0.3,           # m3.2
     "licon.size": 0.17,          # licon.1
     "licon.space": 0.17,         # licon.2
     "tap.enc_licon": 0.06,       # licon.5c (on tap, across the ring)
@@ -110,6 +110,8 @@ def pdk_root() -> Path:
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise KitError("PDK_ROOT is not set")
+    if not Path(root).is_dir():
+        raise KitError(f"PDK_ROOT {root} is not a folder")
     return Path(root)
 
 

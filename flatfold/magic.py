@@ -1,9 +1,3 @@
-"""Magic's own sky130 device generators, run in batch, one GDS per distinct device, cached by parameters.
-
-Each device is drawn once with guard 0 (no ring of its own) and no metal: the placer wires it. Magic's
-generator takes w as one finger's width (w = 2, nf = 2 is two fingers of 2 um); the library's specs take W
-as the total of all fingers, and spec.py converts once.
-"""
 from __future__ import annotations
 
 import os
@@ -30,17 +24,22 @@ class Device:
     nf: int
     topc: int = 1    # poly contact above the diffusion
     botc: int = 1    # poly contact below it
+    guard: int = 0   # 1: the generator's own device, with its guard ring and metal, for comparison only
 
     @property
     def cell(self) -> str:
         def num(x: float) -> str:
             return f"{x:.3f}".rstrip("0").rstrip(".").replace(".", "p")
         sides = {(1, 1): "tb", (1, 0): "t", (0, 1): "b", (0, 0): "n"}[(self.topc, self.botc)]
-        return f"ff_{self.device}_w{num(self.w)}_l{num(self.l)}_nf{self.nf}_{sides}"
+        ring = "_ring" if self.guard else ""
+        return f"ff_{self.device}_w{num(self.w)}_l{num(self.l)}_nf{self.nf}_{sides}{ring}"
 
     def tcl(self) -> str:
-        params = (f"w {self.w:.3f} l {self.l:.3f} m 1 nf {self.nf} guard 0 topc {self.topc} "
-                  f"botc {self.botc} full_metal 0 viasrc 0 viadrn 0 viagate 0 diffcov 100 polycov 100")
+        if self.guard:
+            params = f"w {self.w:.3f} l {self.l:.3f} m 1 nf {self.nf}"
+        else:
+            params = (f"w {self.w:.3f} l {self.l:.3f} m 1 nf {self.nf} guard 0 topc {self.topc} "
+                      f"botc {self.botc} full_metal 0 viasrc 0 viadrn 0 viagate 0 diffcov 100 polycov 100")
         return (f"draw_device sky130_fd_pr__{self.device} {self.cell} {{{params}}}\n")
 
 

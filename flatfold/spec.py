@@ -1,37 +1,30 @@
-"""Primitive specs: Python files of calls such as Pair(...), read and validated before anything is drawn."""
 from __future__ import annotations
 
 from pathlib import Path
 
-
-class SpecError(ValueError):
-    """A refused spec: names the file, the field and the allowed range."""
-
-    def __init__(self, path, field: str, message: str):
-        self.path, self.field = str(path), field
-        super().__init__(f"{path}: {field}: {message}")
+from .errors import SpecError
+from .primitives import PRIMITIVES
 
 
 def load(path) -> list:
     """Every primitive spec in a spec file, each validated against the kit; SpecError on the first fault."""
-    from .primitives.pair import Pair
-
     path = Path(path)
     if not path.is_file():
         raise SpecError(path, "file", "spec file is missing")
     made: list = []
 
-    def record(cls):
+    def record(name, cls):
         def make(*args, **kwargs):
             try:
                 spec = cls(*args, **kwargs)
             except TypeError as e:
-                raise SpecError(path, cls.__name__, str(e)) from None
+                raise SpecError(path, name, str(e)) from None
             made.append(spec)
             return spec
         return make
 
-    namespace = {"__builtins__": {}, "Pair": record(Pair)}
+    namespace = {"__builtins__": {}}
+    namespace.update((name, record(name, cls)) for name, cls in PRIMITIVES.items())
     try:
         code = compile(path.read_text(), str(path), "exec")
         exec(code, namespace)
@@ -42,7 +35,8 @@ def load(path) -> list:
     except Exception as e:  # a garbled file: name it, never pass it on
         raise SpecError(path, "file", f"{type(e).__name__}: {e}") from None
     if not made:
-        raise SpecError(path, "file", "no primitive spec (Pair(...)) in the file")
+        calls = ", ".join(f"{name}(...)" for name in PRIMITIVES)
+        raise SpecError(path, "file", f"no primitive spec ({calls}) in the file")
     names = [s.name for s in made]
     if len(set(names)) != len(names):
         raise SpecError(path, "name", "two specs share a name")

@@ -1,12 +1,10 @@
-"""The pair primitive: W converted once (total per side -> Magic's per finger), ports and labels, boundary on
-grid, and its abutment composite's netlist (instances share only the ring net)."""
 import re
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from flatfold import composite, kit, spec
+from flatfold import area, composite, kit, spec
 from flatfold.__main__ import main
 
 GOOD = Path(__file__).parent / "cases" / "good"
@@ -56,8 +54,10 @@ def test_labels_and_boundary(built):
     ly = db.Layout()
     ly.read(str(built / "gds/pair_n_abab.gds"))
     top = ly.cell("pair_n_abab")
-    texts = {s.text.string for s in top.shapes(ly.layer(*k.layer("met1.label"))).each() if s.is_text()}
-    assert texts == {"DA", "DB", "GA", "GB", "S", "VSS"}
+    def texts(layer):
+        return {s.text.string for s in top.shapes(ly.layer(*k.layer(layer))).each() if s.is_text()}
+    assert texts("met3.label") == {"DA", "DB", "GA", "GB", "S"}
+    assert texts("met1.label") == {"VSS"}                  # the ring
     (b,) = [s.box for s in top.shapes(ly.layer(*k.layer("prBoundary.boundary"))).each()]
     for v in (b.left, b.bottom, b.right, b.top):
         assert v % 5 == 0
@@ -76,3 +76,44 @@ def test_every_row_has_dummies_at_both_ends(built):
     assert len(gates) == 20
     rows = sorted({y for y, _ in gates})
     assert len(rows) == 2 and all(sum(1 for y, _ in gates if y == r) == 10 for r in rows)
+
+
+def test_dummies_stand_on_their_own_diffusion(built):
+    """A dummy sharing the end source column gives the outer unit a parallel path in the extracted netlist."""
+    k = kit.load()
+    ly = db.Layout()
+    ly.read(str(built / "gds/pair_n_abab.gds"))
+    top = ly.cell("pair_n_abab")
+    diff = db.Region(top.begin_shapes_rec(ly.layer(*k.layer("diff.drawing")))).merged()
+    poly = db.Region(top.begin_shapes_rec(ly.layer(*k.layer("poly.drawing"))))
+    gates_per_island = sorted(len((poly & db.Region(d)).merged()) for d in diff.each())
+    # per row: two dummies of one finger, then ABAB units of two fingers all sharing columns
+    assert gates_per_island == [1, 1, 1, 1, 8, 8]
+
+
+@pytest.fixture(scope="module")
+def lean(tmp_path_factory):
+    out = tmp_path_factory.mktemp("lean")
+    assert main(["build", str(GOOD / "pair_p_lean.py"), "--out", str(out)]) == 0
+    return out
+
+
+def test_lean_pair_area_against_the_kit_device(lean):
+    """pair_p_lean within 1.25 times the same ten fingers drawn by the kit's generator with its own ring."""
+    (s,) = spec.load(GOOD / "pair_p_lean.py")
+    ref = area.kit_reference(s)
+    assert (ref.nf, ref.w, ref.guard) == (10, 5.0, 1)
+    cell, kit_device = area.compare(s, lean / "gds" / "pair_p_lean.gds", lean / "devices")
+    print(f"pair_p_lean {cell:.2f} um2, kit device {kit_device:.2f} um2, ratio {cell / kit_device:.3f}")
+    assert 40 < kit_device < 80          # a real ten-finger device with its ring, not an empty cell
+    assert cell <= 1.25 * kit_device
+
+
+def test_area_of_a_missing_boundary_fails(tmp_path):
+    ly = db.Layout()
+    ly.create_cell("empty")
+    ly.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(ValueError, match="0 shapes"):
+        area.box_area(tmp_path / "empty.gds", "empty", "prBoundary.boundary")
+    with pytest.raises(ValueError, match="no cell"):
+        area.box_area(tmp_path / "empty.gds", "other")

@@ -1,5 +1,3 @@
-"""Primitive specs: good cases accepted; each garbled case refused naming file, field and allowed range,
-exiting non-zero and writing nothing."""
 from pathlib import Path
 
 import pytest
@@ -14,7 +12,6 @@ GOOD = sorted((CASES / "good").glob("*.py"))
 GARBLED = {
     "l_below_bin": ("l", "0.35 <= l"),
     "wf_below_bin": ("w", "0.42 <= w/nf"),
-    "wf_below_straps": ("w", "below 1.1 um"),
     "odd_fingers": ("fingers", "multiple of 4"),
     "pattern_letters": ("pattern", "only the letters A and B"),
     "pattern_centroid": ("pattern", "different centroids"),
@@ -81,7 +78,7 @@ def _pair(**over):
     (dict(current={"S": 0.1}), "current"),                          # at the 0.1 A bound, which is excluded
     (dict(current={"S": 0.0}), "current"),
     (dict(current={"X": 1e-4}), "current"),                         # not one of the pair's nets
-    (dict(w=4.38), "w"),                                            # W/nf 1.095 um, just below 1.1 um
+    (dict(w=1.66), "w"),                                            # W/nf 0.415 um, just below the bins' 0.42 um
     (dict(nets={"da": "DA", "db": "DA", "ga": "GA", "gb": "GB", "s": "S", "body": "VDD"}), "nets"),
 ])
 def test_limits_just_past_refused(over, field):
@@ -90,6 +87,6 @@ def test_limits_just_past_refused(over, field):
     assert e.value.field == field
 
 
-@pytest.mark.parametrize("over", [dict(dummies=4), dict(w=4.4), dict(current={"S": 0.099})])
+@pytest.mark.parametrize("over", [dict(dummies=4), dict(w=1.68), dict(current={"S": 0.099})])
 def test_limits_just_inside_accepted(over):
     _pair(**over).validate("inline")

@@ -1,0 +1,4 @@
+from .pair import Pair
+
+# Calls a spec file may make
+PRIMITIVES = {"Pair": Pair}

@@ -1,14 +1,3 @@
-"""pair: a matched pair of devices A and B in common centroid, with dummies and one tap ring.
-
-Layout plan, per row (left to right): dummies, units in the row's pattern, dummies. A unit is one Magic device
-of an even number of fingers, so it has source columns at both ends and neighbours share them. Every
-contact column carries a met1 stripe; three met2 straps (DA, S, DB from the bottom) run across the
-diffusion and take each column's via. Gate pads rise on met1 to two gate straps above the row (GA inner,
-GB outer) and two below (GB inner, GA outer), so that the cross capacitances GA-DB and GB-DA match. Dummy
-gates are tied on li1 to their outer source column: gate, source and drain on the S net, shorted for LVS.
-Vertical met1 trunks at both ends join the rows: S, DA, GA on the left; S, DB, GB on the right. One ring
-of tap encloses the group; its met1 runs out to the boundary, where an abutted copy's ring merges with it.
-"""
 from __future__ import annotations
 
 import re
@@ -21,26 +10,34 @@ import klayout.db as db
 from .. import device as devgeom
 from .. import kit as kitmod
 from .. import magic
+from ..errors import SpecError
 from ..route import R, Painter, mcon, ring, via1
-from ..spec import SpecError
 
 ROLES = ("da", "db", "ga", "gb", "s", "body")
-MIN_FINGER_W = 1.1      # um: the three source/drain straps, each wide enough for a via, across one finger
-STRAP_SPACE = 140       # nm between the source/drain straps (met2 spacing)
-GATE_STRAP_W = 300      # nm
-GATE_STRAP_SPACE = 200  # nm
-TRUNK_W = 400           # nm
-TRUNK_SPACE = 300       # nm
-ROW_SPACE = 400         # nm between the outer gate straps of neighbouring rows
-KEEP_OUT = 400          # nm from the devices to the trunks, and from everything to the ring
+OWN_SIDE = {"A": "t", "B": "b"}   # each letter's gates are strapped on li1 on this side of the row
+STRAP_SPACE = 140       # nm between met2 straps
+BESIDE_STRAP_W = 300    # nm, a drain strap beside the diffusion
+GATE_STRAP_W = 300      # nm, a met2 gate strap for the other letter's pads (interleaved contacts only)
+TRUNK_W = 400           # nm, met3 trunks and landings
+LANDING_W = 600         # nm: 0.6 x 0.4 um holds met3's 0.24 um2 minimum area
+TAP_M2_HALF = 140       # nm, half height of the met2 patch of a gate tap
 RISER_W = 290           # nm: mcon 0.17 with 0.06 enclosure across, so 0.03 suffices along
+ROW_SPACE = 400         # nm between the drawn extents of neighbouring rows
+# nm from each layer to the ring's tap, li1 and met1 (difftap.3, li.3, m1.2; poly and npc with margin)
+RING_GAPS = {"diff.drawing": R["difftap.space"], "li1.drawing": R["li.space"], "met1.drawing": R["met1.space"],
+             "poly.drawing": 100, "npc.drawing": 100}
 BOUNDARY_MARGIN = 180   # nm from the tap to the boundary (n-well enclosure of the n+ tap)
-PAD_TO_STRAP = 100      # nm from the gate pads to the inner gate straps
 COL_HALF = (R["via.size"] + 2 * R["met1.enc_via"]) // 2   # a column's met1 stripe holds a via
 MCON_HALF = R["mcon.size"] // 2
+VIA_HALF = R["via.size"] // 2
+VIA2_HALF = R["via2.size"] // 2
+M2_REACH = VIA2_HALF + R["met2.enc_via2_adj"]   # met2 beyond a via2 centre along a strap
 # Straps stop short of the column ends so that a via keeps met1's larger enclosure along the column.
 BAND_INSET = R["met1.enc_via_adj"] - R["met2.enc_via"]
 MIN_STRAP = R["via.size"] + 2 * R["met2.enc_via"]
+MIN_VIA2_STRAP = R["via2.size"] + 2 * R["met2.enc_via2"]
+# Layers that the devices draw around each finger and the placer fills across gaps between devices.
+FILLED = ("psdm.drawing", "nsdm.drawing", "lvtn.drawing", "hvtp.drawing")
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
@@ -64,7 +61,8 @@ class Pair:
     current: dict = field(default_factory=dict)  # net -> scheduled current, A
     kit: str = "sky130"
 
-    # ---- validation: refuses before anything is drawn -------------------------------------------------
+    # VALIDATION
+
     def row_patterns(self) -> list[str]:
         return [self.pattern if r % 2 == 0 else _swap(self.pattern) for r in range(self.rows)]
 
@@ -117,9 +115,6 @@ class Pair:
             kit.check_size(self.device, wf, self.l)
         except kitmod.KitError as e:
             bad("l" if str(e).startswith("l =") else "w", str(e))
-        if wf < MIN_FINGER_W - 1e-9:
-            bad("w", f"w/fingers = {wf:g} um is below {MIN_FINGER_W} um, the least finger that holds the "
-                     "pair's three source/drain straps")
         if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or not 1 <= self.dummies <= 4:
             bad("dummies", f"{self.dummies!r} must be a whole number from 1 to 4: a matched group has "
                            "dummies at both ends of every row")
@@ -141,7 +136,6 @@ class Pair:
                 bad("current", f"{k!r} is not one of the pair's nets")
             if not isinstance(v, (int, float)) or isinstance(v, bool) or not 0 < v < 0.1:
                 bad("current", f"{k}: {v!r} must be a current in A, 0 < I < 0.1")
-        # One centroid: the mean unit position of A equals that of B, over all rows.
         pos = {"A": [], "B": []}
         for r, row in enumerate(self.row_patterns()):
             for x, letter in enumerate(row):
@@ -153,7 +147,8 @@ class Pair:
                            f"({float(cen['A'][0]):g}, {float(cen['A'][1]):g}) and "
                            f"({float(cen['B'][0]):g}, {float(cen['B'][1]):g}) in unit steps")
 
-    # ---- views -----------------------------------------------------------------------------------------
+    # VIEWS
+
     def ports(self) -> list[str]:
         return [self.nets[r] for r in ROLES]
 
@@ -172,12 +167,10 @@ class Pair:
 
     def devices(self) -> list[magic.Device]:
         """Every device variant the draw may use, so that Magic runs once for all of them."""
-        wf, d = self.w_finger, self.dummies
-        out = [magic.Device(self.device, wf, self.l, self.unit_fingers),
-               magic.Device(self.device, wf, self.l, d)]
-        if d == 1:
-            out += [magic.Device(self.device, wf, self.l, 1, 1, 0), magic.Device(self.device, wf, self.l, 1, 0, 1)]
-        return out
+        wf, l, u, d = self.w_finger, self.l, self.unit_fingers, self.dummies
+        return [magic.Device(self.device, wf, l, n, t, b) for n in (u, d) for t, b in ((1, 1), (1, 0), (0, 1))]
+
+    # LAYOUT
 
     def draw(self, gds_of: dict, out_gds: Path) -> None:
         """Places, wires and rings the pair; writes out_gds. gds_of maps each of devices() to its GDS."""
@@ -185,7 +178,6 @@ class Pair:
         ly = db.Layout()
         ly.dbu = 0.001
         top = ly.create_cell(self.name)
-        p = Painter(k, ly, top)
         cells, geoms = {}, {}
         for dev in self.devices():
             src = db.Layout()
@@ -197,162 +189,44 @@ class Pair:
             c.copy_tree(srccell)
             cells[dev], geoms[dev] = c, devgeom.read(k, ly, c)
 
-        unit = self.devices()[0]
-        ug = geoms[unit]
-        interleaved = any(len(g.pads) < 2 for g in ug.gates)
-        first_side = next(iter(ug.gates[0].pads))
-        last_side = next(iter(ug.gates[-1].pads))
-        opp = {"t": "b", "b": "t"}
-
-        def dummy(end: str):
-            """(device, orientation) of the dummies at one row end; interleaved gate pads must alternate."""
-            d = self.dummies
-            if not interleaved:
-                return magic.Device(self.device, self.w_finger, self.l, d), db.Trans.R0
-            want = opp[first_side] if end == "left" else opp[last_side]
-            if d == 1:
-                return (magic.Device(self.device, self.w_finger, self.l, 1, int(want == "t"), int(want == "b")),
-                        db.Trans.R0)
-            dev = magic.Device(self.device, self.w_finger, self.l, d)
-            g = geoms[dev].gates[-1 if end == "left" else 0]
-            return dev, (db.Trans.R0 if want in g.pads else db.Trans.M0)
-
-        left, right = dummy("left"), dummy("right")
-
-        # Row geometry relative to the diffusion centre, from the unit.
-        col_li = ug.columns[0][1]
-        yc0 = ug.diff.center().y
-        li_lo, li_hi = col_li.bottom - yc0, col_li.top - yc0
-        pads_t = [g.pads["t"] for g in ug.gates if "t" in g.pads]
-        pads_b = [g.pads["b"] for g in ug.gates if "b" in g.pads]
-        pad_top = max(b.top for b in pads_t) - yc0
-        pad_bot = min(b.bottom for b in pads_b) - yc0
-        in_t = (pad_top + PAD_TO_STRAP, pad_top + PAD_TO_STRAP + GATE_STRAP_W)
-        out_t = (in_t[1] + GATE_STRAP_SPACE, in_t[1] + GATE_STRAP_SPACE + GATE_STRAP_W)
-        in_b = (pad_bot - PAD_TO_STRAP - GATE_STRAP_W, pad_bot - PAD_TO_STRAP)
-        out_b = (in_b[0] - GATE_STRAP_SPACE - GATE_STRAP_W, in_b[0] - GATE_STRAP_SPACE)
-        row_pitch = (out_t[1] - out_b[0]) + ROW_SPACE
-        band = (li_lo + BAND_INSET, li_hi - BAND_INSET)
-        ws = ((band[1] - band[0] - 2 * STRAP_SPACE) // 3) // 10 * 10
-        if ws < MIN_STRAP:
-            raise ValueError(f"{self.name}: source/drain straps of {ws} nm do not hold a via")
-        gap = ((band[1] - band[0] - 3 * ws) // 2) // 5 * 5
-        sd_straps = {"da": (band[0], band[0] + ws), "s": (band[0] + ws + gap, band[0] + 2 * ws + gap),
-                     "db": (band[1] - ws, band[1])}
-
-        strap_boxes = []   # (role, y0, y1) across the whole width, filled per row
-        risers = []        # met1 boxes, for the ring's keep-out
-        col_m1 = []        # (role, db.Box)
-        xmin = xmax = None
+        row = _Row(self, k, ly, cells, geoms)
+        landings: dict = {}
+        y = 0
         for r, letters in enumerate(self.row_patterns()):
-            yc = r * row_pitch
-            seq = [(left[0], left[1], "dummy")] + [(unit, db.Trans.R0, c) for c in letters] + \
-                  [(right[0], right[1], "dummy")]
-            cursor = 0
-            columns = {}    # x -> (role, li box)
-            gates = []      # (letter or dummy, Gate)
-            ends = []
-            for dev, orient, what in seq:
-                g0 = geoms[dev].transformed(db.Trans(orient))
-                t = db.Trans(db.Vector(cursor - g0.columns[0][0], yc - g0.diff.center().y)) * db.Trans(orient)
-                top.insert(db.CellInstArray(cells[dev].cell_index(), t))
-                g = geoms[dev].transformed(t)
-                for i, (x, b) in enumerate(g.columns):
-                    role = "s" if (what == "dummy" or i % 2 == 0) else ("da" if what == "A" else "db")
-                    if x in columns and columns[x][0] != role:
-                        raise ValueError(f"{self.name}: column at x={x} is both {columns[x][0]} and {role}")
-                    columns.setdefault(x, (role, b))
-                for gt in g.gates:
-                    gates.append((what, gt))
-                ends.append(g)
-                cursor = g.columns[-1][0]
-            xs = sorted(columns)
-            xmin = xs[0] if xmin is None else min(xmin, xs[0])
-            xmax = xs[-1] if xmax is None else max(xmax, xs[-1])
-            # Source/drain columns: li stripe, mcons, met1 stripe.
-            for x in xs:
-                role, b = columns[x]
-                m1 = db.Box(x - COL_HALF, b.bottom, x + COL_HALF, b.top)
-                p.box("met1.drawing", m1)
-                mcon(p, b, m1)
-                col_m1.append((role, m1, yc))
-            for role, (y0, y1) in sd_straps.items():
-                strap_boxes.append((role, yc + y0, yc + y1))
-            for role, (y0, y1) in (("ga", in_t), ("gb", out_t), ("gb", in_b), ("ga", out_b)):
-                strap_boxes.append((role, yc + y0, yc + y1))
-            # Gate pads of A and B: mcon, met1 riser to the letter's strap on that side.
-            for what, gt in gates:
-                if what == "dummy":
-                    continue
-                role = "ga" if what == "A" else "gb"
-                for side, pad in gt.pads.items():
-                    strap = (in_t if role == "ga" else out_t) if side == "t" else (in_b if role == "gb" else out_b)
-                    cx = gt.x
-                    cy = pad.center().y
-                    p.box("mcon.drawing", db.Box(cx - MCON_HALF, cy - MCON_HALF, cx + MCON_HALF, cy + MCON_HALF))
-                    if side == "t":
-                        riser = db.Box(cx - RISER_W // 2, cy - MCON_HALF - R["met1.enc_mcon"], cx + RISER_W // 2,
-                                       yc + strap[1] + BAND_INSET)
-                    else:
-                        riser = db.Box(cx - RISER_W // 2, yc + strap[0] - BAND_INSET, cx + RISER_W // 2,
-                                       cy + MCON_HALF + R["met1.enc_mcon"])
-                    p.box("met1.drawing", riser)
-                    risers.append((role, riser, db.Box(riser.left, yc + strap[0], riser.right, yc + strap[1])))
-            # Dummy gates: li bar from the outer column over the dummy pads, on each side that has them.
-            for end, outer_x in (("left", xs[0]), ("right", xs[-1])):
-                g = ends[0] if end == "left" else ends[-1]
-                col = columns[outer_x][1]
-                for side in ("t", "b"):
-                    pads = [gt.pads[side] for gt in g.gates if side in gt.pads]
-                    if not pads:
-                        continue
-                    if end == "left":
-                        bar = db.Box(col.left, pads[0].bottom, max(b.right for b in pads), pads[0].top)
-                    else:
-                        bar = db.Box(min(b.left for b in pads), pads[0].bottom, col.right, pads[0].top)
-                    p.box("li1.drawing", bar)
-                    # The outer column's li stripe, extended to meet the bar.
-                    if side == "t":
-                        p.box("li1.drawing", db.Box(col.left, col.top, col.right, bar.top))
-                    else:
-                        p.box("li1.drawing", db.Box(col.left, bar.bottom, col.right, col.bottom))
+            cell = ly.create_cell(f"{self.name}_row{r}")
+            marks = row.draw(cell, letters)
+            box = _extent(k, ly, cell)
+            shift = db.Trans(db.Vector(0, y - box.bottom))
+            top.insert(db.CellInstArray(cell.cell_index(), shift))
+            for role, boxes in marks.items():
+                landings.setdefault(role, []).extend(shift * b for b in boxes)
+            y += box.height() + ROW_SPACE
 
-        # Trunks: S, DA, GA on the left; S, DB, GB on the right (inner to outer).
-        dev_box = top.bbox()
-        x_l = dev_box.left - KEEP_OUT
-        x_r = dev_box.right + KEEP_OUT
-        trunks = {}
-        for i, role in enumerate(("s", "da", "ga")):
-            x1 = x_l - i * (TRUNK_W + TRUNK_SPACE)
-            trunks.setdefault(role, []).append((x1 - TRUNK_W, x1))
-        for i, role in enumerate(("s", "db", "gb")):
-            x0 = x_r + i * (TRUNK_W + TRUNK_SPACE)
-            trunks.setdefault(role, []).append((x0, x0 + TRUNK_W))
-        sx0 = min(a for v in trunks.values() for a, _ in v)
-        sx1 = max(b for v in trunks.values() for _, b in v)
-        m2 = {}
-        for role, y0, y1 in strap_boxes:
-            b = db.Box(sx0, y0, sx1, y1)
-            p.box("met2.drawing", b)
-            m2.setdefault(role, []).append(b)
-        for role, m1, yc in col_m1:
-            for b in m2[role]:
-                if b.bottom >= m1.bottom and b.top <= m1.top:
-                    via1(p, m1, b)
-        for role, riser, strap in risers:
-            via1(p, riser, next(b for b in m2[role] if b.bottom == strap.bottom))
-        for role, spans in trunks.items():
-            y0 = min(b.bottom for b in m2[role])
-            y1 = max(b.top for b in m2[role])
-            for i, (a, b) in enumerate(spans):
-                tb = db.Box(a, y0, b, y1)
-                p.box("met1.drawing", tb)
-                for sb in m2[role]:
-                    via1(p, tb, sb)
-                if i == 0:
-                    p.label("met1", self.nets[role], tb)
+        p = Painter(k, ly, top)
 
-        inner = top.bbox().enlarged(KEEP_OUT, KEEP_OUT)
+        # met3 trunks join the rows
+        for role in ("da", "db", "ga", "gb", "s"):
+            boxes = landings[role]
+            x = boxes[0].center().x
+            trunk = db.Box(x - TRUNK_W // 2, min(b.bottom for b in boxes), x + TRUNK_W // 2,
+                           max(b.top for b in boxes))
+            p.box("met3.drawing", trunk)
+            first = boxes[0]
+            p.label("met3", self.nets[role], db.Box(x - TRUNK_W // 2, first.bottom, x + TRUNK_W // 2, first.top))
+
+        # implants across the gaps between devices and rows
+        for name in FILLED:
+            if name not in k.layers:
+                continue
+            reg = db.Region(top.begin_shapes_rec(ly.layer(*k.layer(name))))
+            if not reg.is_empty():
+                p.box(name, reg.bbox())
+
+        inner = db.Box()
+        for name, gap in RING_GAPS.items():
+            reg = db.Region(top.begin_shapes_rec(ly.layer(*k.layer(name))))
+            if not reg.is_empty():
+                inner += reg.bbox().enlarged(gap, gap)
         inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
         bound = ring(p, inner, self.ring, self.nets["body"], BOUNDARY_MARGIN)
         if self.ring == "ntap":
@@ -362,3 +236,254 @@ class Pair:
         opts = db.SaveLayoutOptions()
         opts.add_cell(top.cell_index())
         ly.write(str(out_gds), opts)
+
+
+def _extent(k: kitmod.Kit, ly: db.Layout, cell: db.Cell) -> db.Box:
+    """Bounding box of everything drawn but the implants, which the placer fills afterwards."""
+    skip = {ly.layer(*k.layer(n)) for n in FILLED + ("nwell.drawing",) if n in k.layers}
+    box = db.Box()
+    for li in ly.layer_indexes():
+        if li not in skip:
+            box += cell.bbox_per_layer(li)
+    return box
+
+
+def _tap(p: Painter, x: int, y: int) -> db.Box:
+    """li1 to met3 at one point: mcon, via1 and via2 stacked; returns the met3 landing."""
+    p.box("mcon.drawing", db.Box(x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF))
+    p.box("met1.drawing", db.Box(x - 170, y - 130, x + 170, y + 130))
+    p.box("via.drawing", db.Box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
+    p.box("met2.drawing", db.Box(x - M2_REACH, y - TAP_M2_HALF, x + M2_REACH, y + TAP_M2_HALF))
+    return _via2(p, x, y)
+
+
+def _via2(p: Painter, x: int, y: int) -> db.Box:
+    """via2 at one point of a met2 shape that encloses it; returns the met3 landing."""
+    p.box("via2.drawing", db.Box(x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF))
+    land = db.Box(x - LANDING_W // 2, y - TRUNK_W // 2, x + LANDING_W // 2, y + TRUNK_W // 2)
+    p.box("met3.drawing", land)
+    return land
+
+
+class _Row:
+    """One row of a pair: dummies, units in the row's pattern, dummies, and the row's wiring.
+
+    Every unit has an even number of fingers, so it has source columns at both ends and neighbours
+    share them. The dummies stand on diffusions of their own: a dummy sharing the end source column
+    gives the extracted diffusion resistance of the outer unit a parallel path that the inner units
+    lack, which read as 750 uV of offset in a single row.
+
+    Each letter's gates are strapped on li1 on its own side (A above the row, B below), so a row needs
+    only one gate track a side. Where Magic interleaves the gate contacts (short L), each side also
+    holds the other letter's pads: those rise on met1 to a met2 strap of their own.
+
+    Sources and drains take met2 straps across the diffusion where three fit. Narrower fingers keep the
+    source strap across and run the drain straps beside the row, DA above and DB below, their columns
+    rising over the gate straps. The source strap is fed at the column shared by each A-B pair of units
+    through a met3 bar, so that every unit sees the same strap resistance.
+    """
+
+    def __init__(self, pair: Pair, k: kitmod.Kit, ly: db.Layout, cells: dict, geoms: dict):
+        self.pair, self.k, self.ly, self.cells, self.geoms = pair, k, ly, cells, geoms
+        wf, l, u, d = pair.w_finger, pair.l, pair.unit_fingers, pair.dummies
+        both = magic.Device(pair.device, wf, l, u, 1, 1)
+        self.interleaved = any(len(g.pads) < 2 for g in geoms[both].gates)
+        if self.interleaved:
+            self.unit = {"A": both, "B": both}
+        else:
+            self.unit = {"A": magic.Device(pair.device, wf, l, u, 1, 0), "B": magic.Device(pair.device, wf, l, u, 0, 1)}
+        # The left dummy's pads go below and the right one's above, clear of the gate taps at the row ends.
+        self.dummy = {"left": magic.Device(pair.device, wf, l, d, 0, 1), "right": magic.Device(pair.device, wf, l, d, 1, 0)}
+
+    def draw(self, cell: db.Cell, letters: str) -> dict:
+        p = Painter(self.k, self.ly, cell)
+
+        # PLACEMENT
+        seq = [("dummy", self.dummy["left"])] + [(c, self.unit[c]) for c in letters] + [("dummy", self.dummy["right"])]
+        columns = {}      # x -> (role, li box)
+        gates = []        # (letter or dummy, Gate)
+        units = []        # (letter, [column x])
+        ends = []
+        diff_right = None
+        shared = None
+        previous = None
+        for what, dev in seq:
+            g0 = self.geoms[dev]
+            # Units of one letter side by side stand on separate diffusions, so that each letter has as
+            # many fingers on an unshared source column as the other: A's at the row ends, B's here.
+            if what == previous:
+                shared = None
+            previous = what
+            if what == "dummy" or shared is None:
+                left = 0 if diff_right is None else diff_right + R["difftap.space"]
+                t = db.Trans(db.Vector(left - g0.diff.left, -g0.diff.center().y))
+            else:
+                t = db.Trans(db.Vector(shared - g0.columns[0][0], -g0.diff.center().y))
+            cell.insert(db.CellInstArray(self.cells[dev].cell_index(), t))
+            g = g0.transformed(t)
+            xs = []
+            for i, (x, b) in enumerate(g.columns):
+                role = "s" if (what == "dummy" or i % 2 == 0) else ("da" if what == "A" else "db")
+                if x in columns and columns[x][0] != role:
+                    raise ValueError(f"{self.pair.name}: column at x={x} is both {columns[x][0]} and {role}")
+                columns.setdefault(x, (role, b))
+                xs.append(x)
+            gates += [(what, gt) for gt in g.gates]
+            if what == "dummy":
+                ends.append(g)
+                shared = None
+            else:
+                units.append((what, xs))
+                shared = g.columns[-1][0]
+            diff_right = g.diff.right
+        xs = sorted(columns)
+        x_left, x_right = xs[0], xs[-1]
+        li_lo = min(b.bottom for _, b in columns.values())
+        li_hi = max(b.top for _, b in columns.values())
+
+        # trunk positions: gate taps over the outer dummy columns, drain landings one met3 pitch inside
+        pitch3 = LANDING_W + R["met3.space"]
+        x_tap = {"t": x_left, "b": x_right}
+        x_drain = {"da": x_left + pitch3, "db": x_right - pitch3}
+
+        # SOURCE AND DRAIN STRAPS
+        band = (li_lo + BAND_INSET, li_hi - BAND_INSET)
+        ws = ((band[1] - band[0] - 2 * STRAP_SPACE) // 3) // 10 * 10
+        across = ws >= MIN_VIA2_STRAP
+        if across:
+            straps = {"da": (band[0], band[0] + ws), "s": ((band[0] + band[1]) // 2 - ws // 2, (band[0] + band[1]) // 2 + ws - ws // 2),
+                      "db": (band[1] - ws, band[1])}
+        else:
+            if band[1] - band[0] < MIN_VIA2_STRAP:
+                raise ValueError(f"{self.pair.name}: a {band[1] - band[0]} nm finger holds no source strap")
+            straps = {"s": band}
+
+        # GATES
+        pads = {"t": [], "b": []}
+        for what, gt in gates:
+            for side, pad in gt.pads.items():
+                pads[side].append((what, gt, pad))
+        m2_top = {"t": None, "b": None}     # outermost met2 edge so far, per side
+        landings = {}
+        gate_straps = []
+        risers = []
+        for side in ("t", "b"):
+            up = side == "t"
+            own = "A" if up else "B"
+            other = "B" if up else "A"
+            role = "ga" if up else "gb"
+            orole = "gb" if up else "ga"
+            mine = [(gt, pad) for what, gt, pad in pads[side] if what == own]
+            theirs = [(gt, pad) for what, gt, pad in pads[side] if what == other]
+            unit_pads = [pad for what, _, pad in pads[side] if what != "dummy"]
+            edge = max(b.top for b in unit_pads) if up else min(b.bottom for b in unit_pads)
+            if theirs:
+                # li1 strap clear of the other letter's pads, joined to its own pads by stubs
+                lo = edge + R["li.space"] if up else edge - R["li.space"] - R["li.width"]
+                bar_y = (lo, lo + R["li.width"])
+                for gt, pad in mine:
+                    p.box("li1.drawing", db.Box(pad.left, min(pad.bottom, bar_y[0]), pad.right, max(pad.top, bar_y[1])))
+            else:
+                ref = unit_pads[0]
+                bar_y = (ref.bottom, ref.top)
+            xs_bar = [b.left for _, b in mine] + [b.right for _, b in mine] + [x_tap[side] - MCON_HALF,
+                                                                               x_tap[side] + MCON_HALF]
+            p.box("li1.drawing", db.Box(min(xs_bar), bar_y[0], max(xs_bar), bar_y[1]))
+            yc = (bar_y[0] + bar_y[1]) // 2
+            landings[role] = [_tap(p, x_tap[side], yc)]
+            m2_edge = yc + TAP_M2_HALF if up else yc - TAP_M2_HALF
+            if theirs:
+                if up:
+                    gy = (m2_edge + STRAP_SPACE, m2_edge + STRAP_SPACE + GATE_STRAP_W)
+                else:
+                    gy = (m2_edge - STRAP_SPACE - GATE_STRAP_W, m2_edge - STRAP_SPACE)
+                far = x_tap["b" if up else "t"]
+                xr = [gt.x for gt, _ in theirs] + [far]
+                gs = db.Box(min(xr) - M2_REACH, gy[0], max(xr) + M2_REACH, gy[1])
+                p.box("met2.drawing", gs)
+                gate_straps.append((orole, gs, far))
+                for gt, pad in theirs:
+                    cy = pad.center().y
+                    p.box("mcon.drawing", db.Box(gt.x - MCON_HALF, cy - MCON_HALF, gt.x + MCON_HALF, cy + MCON_HALF))
+                    if up:
+                        riser = db.Box(gt.x - RISER_W // 2, cy - MCON_HALF - R["met1.enc_mcon"], gt.x + RISER_W // 2,
+                                       gy[1] + BAND_INSET)
+                    else:
+                        riser = db.Box(gt.x - RISER_W // 2, gy[0] - BAND_INSET, gt.x + RISER_W // 2,
+                                       cy + MCON_HALF + R["met1.enc_mcon"])
+                    p.box("met1.drawing", riser)
+                    risers.append((riser, gs))
+                m2_edge = gy[1] if up else gy[0]
+            m2_top[side] = m2_edge
+        for orole, gs, far in gate_straps:
+            landings[orole].append(_via2(p, far, gs.center().y))
+        for riser, gs in risers:
+            via1(p, riser, gs)
+
+        if not across:
+            top_edge, bottom_edge = m2_top["t"], m2_top["b"]
+            straps["da"] = (top_edge + STRAP_SPACE, top_edge + STRAP_SPACE + BESIDE_STRAP_W)
+            straps["db"] = (bottom_edge - STRAP_SPACE - BESIDE_STRAP_W, bottom_edge - STRAP_SPACE)
+
+        # columns: li, mcons, met1, and the via to their strap
+        m2 = {}
+        for role, (y0, y1) in straps.items():
+            if across or role == "s":
+                b = db.Box(x_left - M2_REACH, y0, x_right + M2_REACH, y1)
+            else:
+                own_x = [x for x, (r, _) in columns.items() if r == role]
+                b = db.Box(min(own_x + [x_drain[role]]) - M2_REACH, y0, max(own_x + [x_drain[role]]) + M2_REACH, y1)
+            p.box("met2.drawing", b)
+            m2[role] = b
+        for x in xs:
+            role, b = columns[x]
+            lo, hi = b.bottom, b.top
+            if not across and role == "da":
+                hi = m2["da"].top + BAND_INSET
+            if not across and role == "db":
+                lo = m2["db"].bottom - BAND_INSET
+            m1 = db.Box(x - COL_HALF, lo, x + COL_HALF, hi)
+            p.box("met1.drawing", m1)
+            mcon(p, b, db.Box(x - COL_HALF, b.bottom, x + COL_HALF, b.top))
+            via1(p, m1, m2[role])
+        for role in ("da", "db"):
+            landings[role] = [_via2(p, x_drain[role], m2[role].center().y)]
+
+        # source feed: the column shared by each A-B pair of units, else the middle column
+        feeds = []
+        for i in range(0, len(units) - 1, 2):
+            (a, ax), (b, bx) = units[i], units[i + 1]
+            if a == b or ax[-1] != bx[0]:
+                feeds = []
+                break
+            feeds.append(ax[-1])
+        if not feeds:
+            mid = [x for x in xs if columns[x][0] == "s"]
+            feeds = [mid[len(mid) // 2]]
+        sy = m2["s"].center().y
+        for x in feeds:
+            p.box("via2.drawing", db.Box(x - VIA2_HALF, sy - VIA2_HALF, x + VIA2_HALF, sy + VIA2_HALF))
+        half = max(TRUNK_W // 2, m2["s"].height() // 2)
+        feed_bar = db.Box(min(feeds) - LANDING_W // 2, sy - half, max(feeds) + LANDING_W // 2, sy + half)
+        p.box("met3.drawing", feed_bar)
+        cx = (min(feeds) + max(feeds)) // 2 // 5 * 5
+        landings["s"] = [db.Box(cx - LANDING_W // 2, feed_bar.bottom, cx + LANDING_W // 2, feed_bar.top)]
+
+        # DUMMY GATES
+        # tied on li1 to the dummy's outer column: gate, source and drain on S, shorted for LVS
+        for end, g in zip(("left", "right"), ends):
+            outer = g.columns[0][1] if end == "left" else g.columns[-1][1]
+            for side in ("t", "b"):
+                dp = [gt.pads[side] for gt in g.gates if side in gt.pads]
+                if not dp:
+                    continue
+                if end == "left":
+                    bar = db.Box(outer.left, dp[0].bottom, max(b.right for b in dp), dp[0].top)
+                else:
+                    bar = db.Box(min(b.left for b in dp), dp[0].bottom, outer.right, dp[0].top)
+                p.box("li1.drawing", bar)
+                if side == "t":
+                    p.box("li1.drawing", db.Box(outer.left, outer.top, outer.right, bar.top))
+                else:
+                    p.box("li1.drawing", db.Box(outer.left, bar.bottom, outer.right, outer.bottom))
+        return landings
