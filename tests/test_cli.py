@@ -3,6 +3,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from flatfold import kit
 from flatfold.__main__ import main
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -38,3 +39,13 @@ def test_check_good_spec():
                          cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert run.returncode == 0, run.stderr
     assert "ok pair_p_abba" in run.stdout
+
+
+def test_pdk_root_without_the_kit_is_a_kit_error(tmp_path, monkeypatch, capsys):
+    (tmp_path / "emptypdk").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "emptypdk"))
+    kit.load.cache_clear()
+    try:
+        _kit_refused(tmp_path, capsys)
+    finally:
+        kit.load.cache_clear()

@@ -36,11 +36,15 @@ def test_composite_netlist_shares_only_the_ring_net():
     assert shared == {"VDD"}
 
 
+def _build(tmp_path_factory, case: str) -> Path:
+    out = tmp_path_factory.mktemp(case)
+    assert main(["build", str(GOOD / f"{case}.py"), "--out", str(out)]) == 0
+    return out
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    assert main(["build", str(GOOD / "pair_n_abab.py"), "--out", str(out)]) == 0
-    return out
+    return _build(tmp_path_factory, "pair_n_abab")
 
 
 def test_build_writes_cell_and_composite(built):
@@ -78,24 +82,30 @@ def test_every_row_has_dummies_at_both_ends(built):
     assert len(rows) == 2 and all(sum(1 for y, _ in gates if y == r) == 10 for r in rows)
 
 
-def test_dummies_stand_on_their_own_diffusion(built):
-    """A dummy sharing the end source column gives the outer unit a parallel path in the extracted netlist."""
+def _gates_per_island(gds: Path, cell: str) -> list[int]:
     k = kit.load()
     ly = db.Layout()
-    ly.read(str(built / "gds/pair_n_abab.gds"))
-    top = ly.cell("pair_n_abab")
+    ly.read(str(gds))
+    top = ly.cell(cell)
     diff = db.Region(top.begin_shapes_rec(ly.layer(*k.layer("diff.drawing")))).merged()
     poly = db.Region(top.begin_shapes_rec(ly.layer(*k.layer("poly.drawing"))))
-    gates_per_island = sorted(len((poly & db.Region(d)).merged()) for d in diff.each())
+    return sorted(len((poly & db.Region(d)).merged()) for d in diff.each())
+
+
+def test_dummies_stand_on_their_own_diffusion(built):
+    """A dummy sharing the end source column gives the outer unit a parallel path in the extracted netlist."""
     # per row: two dummies of one finger, then ABAB units of two fingers all sharing columns
-    assert gates_per_island == [1, 1, 1, 1, 8, 8]
+    assert _gates_per_island(built / "gds/pair_n_abab.gds", "pair_n_abab") == [1, 1, 1, 1, 8, 8]
+
+
+def test_like_units_stand_apart(lean):
+    """ABBA in one row: the two B units apart, so that B has as many unshared source columns as A."""
+    assert _gates_per_island(lean / "gds/pair_p_lean.gds", "pair_p_lean") == [1, 1, 4, 4]
 
 
 @pytest.fixture(scope="module")
 def lean(tmp_path_factory):
-    out = tmp_path_factory.mktemp("lean")
-    assert main(["build", str(GOOD / "pair_p_lean.py"), "--out", str(out)]) == 0
-    return out
+    return _build(tmp_path_factory, "pair_p_lean")
 
 
 def test_lean_pair_area_against_the_kit_device(lean):

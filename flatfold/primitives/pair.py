@@ -84,10 +84,9 @@ class Pair:
 
         if not isinstance(self.name, str) or not NAME.match(self.name):
             bad("name", f"{self.name!r} must be lower case letters, digits and _, starting with a letter")
-        try:
-            kit = kitmod.load(self.kit)
-        except kitmod.KitError as e:
-            bad("kit", str(e))
+        if self.kit not in kitmod.KITS:
+            bad("kit", f"kit {self.kit!r} is unknown; this library knows: {', '.join(kitmod.KITS)}")
+        kit = kitmod.load(self.kit)     # a known kit that is missing on this machine is a kit error
         if self.device not in kitmod.DEVICES:
             bad("device", f"{self.device!r} is not one of {', '.join(kitmod.DEVICES)}")
         for fname in ("w", "l"):
