@@ -1,0 +1,280 @@
+flat-fold: design review table
+==============================
+
+We list each finding of the flat-fold design review of the plan with the test or run that shows it handled,
+or open and the issue that will handle it. Sections and issues are those of the flat-fold architecture, issues
+as numbered in its section 11, and severity is the review's class (O ordinary operation, L limits and mode
+changes, B budgets) with the impact.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 9 27 24
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - test or run, or open
+   * - DR-01 Small-signal benches have no valid DC point.
+     - ac at tt and 1.26 V. The CMFB node floats and open loop has no differential DC loop, so offset rails
+       the outputs and every small-signal row is read with cascodes in triode.
+     - O and L, wrong figure
+     - CMC is a port. Benches tie it through 1 T ohm to the SC loop's steady state, open-loop benches close a
+       DC-only loop through 1 TH, hold benches put 1 T ohm across each Cs. The op bench compares this point
+       with the clocked steady state (row op_consistency). Sections 1, 2 and 7.
+     - open: issue 8, OTA core with the bench loops in its ac bench. Issue 10, the op bench's clocked
+       steady state. Stands as ``ota:spec:op_consistency`` in ``signoff/pending``.
+   * - DR-02 The window rows cannot be measured by a plain deck.
+     - w_booster needs a probe between a booster's output and the cascode gates, nets inside the extracted
+       ota, which holds no source.
+     - O, blocks sign-off
+     - window and cmfb are command benches that cut the named net in a copy of ``$SIGNOFF_NETLIST`` and
+       insert a probe. The cut fails on a missing net or an empty side and is compared once with the same
+       cut on the schematic. Sections 6 and 7.
+     - open: issue 9, boosters and window bench with loop cutting. Stands as ``flatfold:check:loop_cut``.
+   * - DR-03 xschem writes no ``.subckt`` for the top level.
+     - ``xschem -n -s -q -x ota.sch`` with the kit's xschemrc writes a bare deck. LVS finds no subcircuit
+       and benches find no ota.
+     - O, blocks sign-off
+     - The project's xschemrc sources the kit's and sets top_is_subckt and lvs_netlist to 1. A test requires
+       ``.subckt ota`` with the symbol's pins in order, and a garbled .sch fails. Sections 3 and 9.
+     - open: issue 7, the xschemrc and schematic netlisting. Primitives need none, the library writes their
+       netlists.
+   * - DR-04 beta from extracted capacitance misses the gate capacitance.
+     - Cs 0.25 pF with a 20/0.35 input pair. Cgg is in the model, not in the extracted netlist, so beta reads
+       high and window_p_low reads low.
+     - O, wrong figure
+     - beta is measured by AC in the hold configuration across the loop probe, with device and MIM models at
+       each corner, and compared once with Cs / (Cs + Cgg + wiring). Section 2.
+     - open: issue 10, loopgain and settle benches, on sh_caps from issue 6. Until then the hand analysis
+       estimates beta (issue 2).
+   * - DR-05 Spec validation accepts sizes that no model bin covers.
+     - nfet_03v3_nvt at L = 1.0 um passes a bare lower bound on L, is drawn and matches LVS, then every bench
+       stops on "could not find a valid modelname".
+     - O, blocks sign-off
+     - Each finger's (W/nf, L) is checked against the bins parsed from libs.tech/combined before drawing.
+       Sections 1 and 5.
+     - handled: ``flatfold/kit.py``. ``tests/test_kit.py::test_outside_every_bin_refused`` (nfet_03v3_nvt
+       at L = 1.0 and 0.91 um refused), ``::test_bin_inside_and_edges``,
+       ``::test_missing_model_file_fails``. ``tests/test_spec.py::test_garbled_case_refused`` with the
+       garbled cases l_below_bin and wf_below_bin.
+   * - DR-06 Pending rows for faults and cells not yet built cannot stand.
+     - A row for an undeclared fault has nothing failing under it, so signoff demands its removal. The locked
+       list then forbids adding it back, and the uncaught fault is FAIL.
+     - L, blocks sign-off
+     - All five ``[[fault]]`` entries are declared from the first issue at their real paths. Unbuilt cells,
+       checks and views stand as ``flatfold:`` rows. Sections 6 and 10.
+     - handled: ``signoff/primitives.toml`` and ``signoff/ota.toml`` declare the five faults. ``signoff run``
+       on each reports every fault whose patch or check is missing as an error that stands open on
+       ``signoff/pending``.
+   * - DR-07 The settling bench cannot make the 1 V step it defines.
+     - With the OTA reset in sampling, the hold starts at 0 V and makes half the step, judged in the full
+       step's band. Left open, it starts from a rail.
+     - L, wrong figure
+     - A ping-pong flip-around bench (two sh_caps, bench switches) holds the OTA in closed loop at -0.5 V
+       before the step. Binding rows step_size and static_error. Section 2.
+     - open: issue 10, the ping-pong settle bench. Stands as ``ota:spec:step_size`` and
+       ``ota:spec:static_error``.
+   * - DR-08 The planted faults may not turn their items from pass to fail.
+     - A booster ugf raised just past w_p2 rings out and settling still passes. A larger raise rails the
+       booster and the measure finds nothing. With dummies = 2, deleting one leaves a dummy at each end.
+     - L, missed fault
+     - Each patch is sized on the patched copy and states its measured figure. booster_bias_raise gets a
+       second entry on window_p_high. Benches print failing values instead of voiding. The centroid check
+       demands the spec's dummy count at each end. Section 6.
+     - open: issue 3, centroid check with delete_dummy, on the dummies = 2 case
+       ``tests/cases/good/pair_p_baab2.py``. Issue 9, booster faults. ``booster_bias_raise_window`` is
+       declared in ``signoff/ota.toml``.
+   * - DR-09 The abutment set misses junction kinds and cannot see a short.
+     - R0 always sits left of or below its copy, so left-to-left junctions are never built. Metal of two nets
+       touching across a junction merges unseen by DRC, and composites have no netlist for LVS. A dnw_ring
+       that passes beside itself fails nwell spacing beside a pair.
+     - L, hidden short
+     - Twelve junctions per test case in one composite cell, with a generated netlist whose instances share
+       only the ring net. dnw_ring beside an ntap-ringed pair, its deep n-well kept inside its boundary.
+       Section 6.
+     - handled for the pair: ``flatfold/composite.py``.
+       ``tests/test_pair.py::test_composite_netlist_shares_only_the_ring_net`` and
+       ``::test_build_writes_cell_and_composite``. signoff drc and lvs of each ``*_abut`` cell of
+       ``signoff/primitives.toml``. open: issue 6, dnw_ring beside an ntap-ringed pair.
+   * - DR-10 The benches may not fit CI's time budget.
+     - About 420 runs, each with a clocked CMFB warm-up, at 1 to 2 minutes a run.
+     - B, budget
+     - One DC point from the bench loops, no warm-up in small-signal runs. Fixed-count transients from
+       charge-balance initial conditions. Mismatch rows at the tt corner's own point. One composite cell per
+       test case. Costs cut by method, never by corners. Section 10.
+     - open: every bench issue adds its rows to ``doc/budget.md``, which holds the first measured rows.
+   * - DR-11 At the low supply the 1 V step reaches the triode edge and no row sees it.
+     - Outputs at 0.85 V leave 0.29 V to two PMOS devices at ss and -40 C. A design with full gain only at
+       the balanced point passes dc_gain and settling while the S/H ends off its ideal value. VINCM = 0.6 V
+       cuts the PMOS pair off.
+     - B, accuracy
+     - Headroom table as code. Binding rows gain_fullscale and static_error. Two common modes, with VINCM
+       inside the pair's window. Sections 1, 2 and 8.
+     - open: issue 2, hand analysis with the headroom table. Stands as ``flatfold:part:hand_analysis``.
+       The rows come with issue 10 (static_error) and issue 12 (gain_fullscale).
+   * - DR-12 The paper's bandwidth target is too low for the settling row, and the current is never
+       allocated.
+     - At exactly 100 MHz, with beta 0.7 and gm/Id 13.5 at ss and 125 C, slewing plus linear settling
+       exceeds the settling limit. Core, boosters and bias need most of the current limit, unplanned.
+     - B, budget
+     - The hand analysis derives its targets from the binding rows (about 125 MHz) and prints a current
+       allocation, compared once with op.i_total_ua. Section 8.
+     - open: issue 2, hand analysis. The comparison with op.i_total_ua comes with the op bench, issue 8.
+   * - DR-13 Cs was sized to the kT/C floor alone.
+     - Hold noise alone nearly fills the noise goal, and "integrated input noise" had no band.
+     - B, noise
+     - Noise is the S/H's hold output noise over the closed-loop band plus 2kT/Cs. Cs comes from the total
+       noise budget. beta is estimated from Cs and Cgg until sh_caps exists, then measured. Sections 2
+       and 8.
+     - open: issue 2, noise and Cs in the hand analysis. Issue 12, the noise bench. Stands as
+       ``flatfold:stretch:noise``.
+   * - DR-14 The parts were topics, not three-hour issues, and the first did not come first.
+     - Part 1 held skeleton, CI, kit reader, Magic, pair, ring, two checks and two faults. Part 5 held three
+       amplifiers, the CMFB and eleven benches.
+     - B, schedule
+     - Issues of about three hours, the central cells first, then the hand analysis, then the rest in the
+       brief's order. Section 11.
+     - handled: the first issue built the pair from spec through signoff in CI (``.ci/run``).
+   * - DR-15 VBIAS_CM was a pin that the benches would drive per corner.
+     - The needed CMC moves by over 100 mV from ss at -40 C to ff at 125 C. One fixed VBIAS_CM puts the
+       outputs outside the range the stacks were sized for, while benches with an ideal per-corner source
+       pass.
+     - O, wrong operating point
+     - VBIAS_CM is made inside from a replica of the CMC-controlled source, biased from IREF. The pin is a
+       monitor that no bench drives. Section 1.
+     - open: issue 8, OTA core and bias with the VBIAS_CM replica. Stands as ``flatfold:cell:ota``.
+   * - DR-16 Settling could pass with the CMFB clocks stopped.
+     - Cr connecting at mid-hold kicks each output, which needs several ns to return, while frozen clocks
+       report fast settling.
+     - L, wrong figure
+     - phi1 and phi2 change only at hold boundaries, non-overlapping by 1 ns or more. The settle bench runs
+       them clocked, with holds that begin in either phase. Sections 1 and 2.
+     - open: issue 10, SC-CMFB and the clocked settle bench. Stands as ``ota:spec:settling``.
+   * - DR-17 No binding row held the output common mode to VCM.
+     - VBIAS_CM 60 mV below the needed CMC at 1.26 V. The loop and the small-signal DC point settle at the
+       same offset output common mode, so op_consistency and gain_fullscale pass and the block ships with
+       that offset.
+     - L, wrong operating point
+     - Binding row output_cm_error (op.out_cm_err_mv) at every corner, supply and temperature, in the locked
+       specification and pending list. Sections 2 and 7.
+     - open: issue 10, the op bench's clocked steady state. Stands as ``ota:spec:output_cm_error``.
+   * - DR-18 Rings that reach the boundary short unlike neighbours.
+     - A ptap-ringed NMOS group on VSS abutted to an ntap-ringed PMOS group on VDD. With pair_p_abba beside
+       pair_n_abab, signoff's LVS reports VDD shorted to VSS while its DRC passes.
+     - L, blocks sign-off
+     - Like rings merge at the boundary. The placer keeps the rules' spacing between unlike rings and
+       refuses to abut them. Composites of ptap beside ntap and of ntap rings on two nets are judged by
+       signoff. Sections 4 and 5.
+     - open: issue 6, ring with unlike-ring spacing.
+   * - DR-19 A native cascode cannot share a diffusion with a thin-oxide device.
+     - A stack of nfet_03v3_nvt, on HV diffusion, over nfet_01v8_lvt in one diffusion breaks hvdifftap.21,
+       .22 and .23.
+     - O, blocks sign-off
+     - The cascode refuses the shared form for mixed oxide and draws two diffusions joined by a strap. The
+       hand analysis counts the extra folding-node capacitance in w_p2. Section 5.
+     - open: issue 5, cascode. Stands as ``flatfold:cell:cascode``.
+   * - DR-20 Phase margin and window rows were judged only in the CMFB phase that favours them.
+     - Frozen in phi2 each output carries Cc + Cr, in phi1 only Cc. w_u is higher in phi1, so a design at
+       the phase margin limit in phi2 misses it in phi1, and window_p_low and window_n_low fall.
+     - L, wrong figure
+     - ac, loopgain and window run frozen in each phase and print the worse, unless two Cr banks in
+       alternation load both phases equally and a test on the extracted netlist shows it. Section 7.
+     - open: issue 10, the benches in both CMFB phases.
+   * - DR-21 Replica mismatch moves the output common mode one to one, and no bench saw it.
+     - The common-mode error is the Vth difference of the CMC-controlled device and its replica, with no
+       loop gain. A 10/0.5 um pfet_01v8_lvt with a quarter-size replica, plus what output_cm_error allows,
+       exceeds the saturation margin of the headroom table.
+     - O, wrong operating point
+     - Binding row output_cm_mismatch, locked, over 30 samples at tt. The headroom table takes the 3-sigma
+       term. Replica and CMC device are sized together. Sections 2, 7 and 8.
+     - open: issue 2, the headroom term. Issue 8, replica and CMC device. Issue 10, the op bench over the
+       samples. Stands as ``ota:spec:output_cm_mismatch``.
+   * - DR-22 The plan's CI budget was longer than the specification's.
+     - A CI of 75 minutes would have passed the plan and broken the specification.
+     - B, budget
+     - 60 minutes on 2 cores, in the plan, DR-10 and the run budget. Section 10.
+     - handled: ``doc/budget.md``.
+   * - DR-23 The model sections sf and fs are the reverse of their names.
+     - The section named sf is fast NMOS with slow PMOS, while the library header calls it slow N, fast P.
+       A headroom table that takes sf as the fast-PMOS corner checks the wrong one.
+     - O, wrong corner
+     - Documents name a corner by its section and by which device is fast. The headroom table holds the
+       fast-PMOS section at 125 C and 1.14 V. Section 8.
+     - open: issue 2, headroom table.
+   * - DR-24 The top PMOS stack and the input pair's current were sized from typical data.
+     - At the fast-PMOS point of DR-23 the PMOS pair at 50 uA a side falls well short of the bandwidth
+       target.
+     - O, speed
+     - The hand analysis sizes at that point, with roughly twice the pair current, and counts the wide
+       devices' capacitance in the output load and the cascode pole. Section 8.
+     - open: issue 2, hand analysis.
+   * - DR-25 The input common-mode window and the tail current move with the corner.
+     - A plain 1:1 mirror tail drifts over the points. At 1.14 V the window common to every point is empty
+       with the folding node at 0.3 V and the pair's body on its source.
+     - L, wrong operating point
+     - Replica or cascode tail bias. VINCM inside the common window with margin, or made from a replica.
+       Section 8.
+     - open: issue 2, input common-mode window in the headroom table. Issue 8, tail bias.
+   * - DR-26 Capacitance-only extraction hides the pair's systematic offset.
+     - With parasitics "c" pair_offset_sys read 4.7e-8 uV, because the extracted netlist held no wire or
+       contact resistance. With "rc" the first pairs read 743 to 799 uV over the corner and temperature
+       points, against 100 uV.
+     - O, wrong figure
+     - Every pair cell that the pair bench measures is extracted with ``parasitics = "rc"`` in
+       ``signoff/primitives.toml``, and stays so.
+     - handled: ``signoff run -v signoff/primitives.toml`` (see DR-28 for the figure).
+   * - DR-27 A dummy that shares the end source column gives the outer unit a second path.
+     - In the extracted netlist of pair_p_abba the outer A finger reached its column through about 120 ohm,
+       its own path in parallel with the dummy's diffusion terminal, where an inner finger saw about 225
+       ohm. A single ABBA row read 754 uV.
+     - O, wrong figure
+     - The dummies stand on diffusions of their own, 0.27 um from the units, with their gate, source and
+       drain on S as before. Implants and threshold layers are filled across the gaps.
+     - handled: ``tests/test_pair.py::test_dummies_stand_on_their_own_diffusion``; the pair bench as in
+       DR-28.
+   * - DR-28 In one row of ABBA only A's fingers sit on an unshared source column.
+     - With the dummies apart, A's two end fingers were the only ones whose source column carried one
+       finger's current. Extracted, pair_p_lean read 1511 uV, pair_p_narrow 764 uV and pair_p_ota 337 uV at
+       tt. A source feed at the centroid alone does not mend it.
+     - O, wrong figure
+     - Units of one letter side by side stand on separate diffusions, so B's middle pair has as many
+       unshared source columns as A's ends. The source strap is fed through a met3 bar at the column shared
+       by each A-B pair of units, so that each half sees the same strap. Every case keeps its pattern and
+       its rows.
+     - handled: ``signoff run -v signoff/primitives.toml`` in ``.ci/run`` at commit 137a839 prints
+       pair_offset_sys met at every corner, supply and temperature, worst 3.88 uV (pair_p_ota, fs, 1.14 V,
+       125 C). The bench prints each cell's figure, read by
+       ``tests/test_pair_bench.py::test_offset_reads_back_in_its_own_cell``.
+   * - DR-29 Fingers narrower than 1.1 um were refused.
+     - A pfet_01v8_lvt pair at W/nf 0.42 um and an nfet_01v8_lvt pair at 1.01 um, L 0.15 um, were refused
+       because three straps had to fit across one finger.
+     - L, blocks the boosters and bias
+     - Where three straps do not fit across the finger, the source strap stays across it and the drain
+       straps run beside the row, DA above and DB below, their columns rising over the gate straps.
+     - handled: good cases pair_p_narrow and pair_n_narrow with their composites pass drc, lvs and pex in
+       ``signoff run -v signoff/primitives.toml``; ``tests/test_spec.py::test_limits_just_past_refused``
+       refuses W/nf 0.415 um, just below the bins.
+   * - DR-30 The pair was not area-lean.
+     - A pfet_01v8_lvt pair of 20 um a side in 4 fingers measured 124.1 um2 against about 58 um2 for the same
+       ten fingers drawn by the kit's generator with its own ring. Trunks and keep-outs stood beside the
+       devices and four gate straps ran along each row.
+     - B, area
+     - Each letter's gates are strapped on li1 on its own side of the row, one track a side. Sources and
+       drains take met2 straps across the diffusion, met3 trunks join the rows over the array, and only
+       the ring stands beside the devices, at the rules' spacing for each layer.
+     - handled: ``tests/test_pair.py::test_lean_pair_area_against_the_kit_device`` holds pair_p_lean
+       within 1.25 times the kit device; ``doc/area.md`` gives 70.43 against 58.02 um2.
+   * - DR-31 spec.py and the pair module imported each other.
+     - Every new primitive would have to be named in two places, through a cycle.
+     - B, upkeep
+     - One registry of the calls a spec file may make, in the primitives package, and the spec error in a
+       module of its own.
+     - handled: ``tests/test_spec.py`` loads every good and garbled case through the registry.
+   * - DR-32 The README's commands did not set themselves up.
+     - In a clean clone with an empty environment ``make`` stopped with a refused kit field, and nothing
+       installed the Python packages before ``make``.
+     - L, blocks a new user
+     - ``make`` installs the package from a stamp and defaults PDK_ROOT as ``.ci/run`` does. A missing kit
+       is a kit error with exit 1. A ``flatfold`` command builds a user's own spec file.
+     - handled: ``tests/test_cli.py``; ``.ci/run`` on a clean clone with an empty HOME.
