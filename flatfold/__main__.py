@@ -74,7 +74,7 @@ def main(argv=None) -> int:
                 for s in load(f):
                     gds = Path(a.out) / "gds" / f"{s.name}.gds"
                     if not gds.is_file():
-                        raise SpecError(f, "name", f"{gds} is not built; run flatfold build first")
+                        raise FileNotFoundError(f"{gds} is not built; run flatfold build first")
                     cell, ref = area.compare(s, gds, Path(a.out) / "devices")
                     rows.append((s.name, area.kit_reference(s).cell, cell, ref))
             print(area.report(rows, "flatfold area " + " ".join(a.specs)), end="")
@@ -87,6 +87,9 @@ def main(argv=None) -> int:
         return 2
     except kitmod.KitError as e:
         print(f"flatfold: kit: {e}", file=sys.stderr)
+        return 1
+    except FileNotFoundError as e:
+        print(f"flatfold: {e}", file=sys.stderr)
         return 1
     except magic.MagicError as e:
         print(f"flatfold: {e}", file=sys.stderr)

@@ -49,3 +49,8 @@ def test_pdk_root_without_the_kit_is_a_kit_error(tmp_path, monkeypatch, capsys):
         _kit_refused(tmp_path, capsys)
     finally:
         kit.load.cache_clear()
+
+
+def test_area_of_an_unbuilt_cell_fails(tmp_path, capsys):
+    assert main(["area", str(GOOD), "--out", str(tmp_path / "nobuild")]) == 1
+    assert "is not built" in capsys.readouterr().err

@@ -14,7 +14,6 @@ from ..errors import SpecError
 from ..route import R, Painter, mcon, ring, via1
 
 ROLES = ("da", "db", "ga", "gb", "s", "body")
-OWN_SIDE = {"A": "t", "B": "b"}   # each letter's gates are strapped on li1 on this side of the row
 STRAP_SPACE = 140       # nm between met2 straps
 BESIDE_STRAP_W = 300    # nm, a drain strap beside the diffusion
 GATE_STRAP_W = 300      # nm, a met2 gate strap for the other letter's pads (interleaved contacts only)
@@ -32,9 +31,10 @@ MCON_HALF = R["mcon.size"] // 2
 VIA_HALF = R["via.size"] // 2
 VIA2_HALF = R["via2.size"] // 2
 M2_REACH = VIA2_HALF + R["met2.enc_via2_adj"]   # met2 beyond a via2 centre along a strap
+TAP_M1_HALF_H = VIA_HALF + R["met1.enc_via"]
+TAP_M1_HALF_W = 170     # nm: 0.34 x 0.26 um clears met1's 0.083 um2 minimum area
 # Straps stop short of the column ends so that a via keeps met1's larger enclosure along the column.
 BAND_INSET = R["met1.enc_via_adj"] - R["met2.enc_via"]
-MIN_STRAP = R["via.size"] + 2 * R["met2.enc_via"]
 MIN_VIA2_STRAP = R["via2.size"] + 2 * R["met2.enc_via2"]
 # Layers that the devices draw around each finger and the placer fills across gaps between devices.
 FILLED = ("psdm.drawing", "nsdm.drawing", "lvtn.drawing", "hvtp.drawing")
@@ -250,7 +250,7 @@ def _extent(k: kitmod.Kit, ly: db.Layout, cell: db.Cell) -> db.Box:
 def _tap(p: Painter, x: int, y: int) -> db.Box:
     """li1 to met3 at one point: mcon, via1 and via2 stacked; returns the met3 landing."""
     p.box("mcon.drawing", db.Box(x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF))
-    p.box("met1.drawing", db.Box(x - 170, y - 130, x + 170, y + 130))
+    p.box("met1.drawing", db.Box(x - TAP_M1_HALF_W, y - TAP_M1_HALF_H, x + TAP_M1_HALF_W, y + TAP_M1_HALF_H))
     p.box("via.drawing", db.Box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
     p.box("met2.drawing", db.Box(x - M2_REACH, y - TAP_M2_HALF, x + M2_REACH, y + TAP_M2_HALF))
     return _via2(p, x, y)
