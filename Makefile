@@ -11,7 +11,7 @@ STAMP := build/.installed
 GDS   := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/gds/%_abut.gds)
 NET   := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%_abut.spice)
 
-.PHONY: all gds netlist extract area lef sym va datasheet signoff test clean
+.PHONY: all gds netlist extract area check-layout lef sym va datasheet signoff test clean
 all: gds netlist extract
 
 gds: $(GDS)
@@ -31,6 +31,10 @@ build/gds/%.gds build/netlist/%.spice build/gds/%_abut.gds build/netlist/%_abut.
 extract: gds netlist
 	$(SIGNOFF) extract signoff/primitives.toml
 
+# Centroid, dummy and ring checks on the GDS of each case and its composite, one line a cell and check.
+check-layout: gds
+	$(PYTHON) -m flatfold check-layout $(CASES) --out build
+
 # Area of each case against the kit generator's own device with its ring (doc/area.md, committed).
 area: gds
 	$(PYTHON) -m flatfold area $(CASES) --out build > build/area.md
@@ -44,6 +48,7 @@ signoff: gds netlist
 	$(SIGNOFF) run -v signoff/ota.toml
 
 test: gds netlist
+	$(PYTHON) -m flatfold check-layout $(CASES) --out build
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run -v signoff/primitives.toml
 	$(SIGNOFF) run -v signoff/ota.toml

@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import area, composite, magic
+from . import area, checks, composite, magic
 from . import kit as kitmod
 from .spec import SpecError, load
 
@@ -62,12 +62,18 @@ def main(argv=None) -> int:
                                     "with its guard ring, as a markdown table")
     r.add_argument("specs", nargs="+", metavar="SPEC.py")
     r.add_argument("--out", default="build", help="the build folder of the primitives, default build")
+    v = sub.add_parser("check-layout", help="centroid and dummy check, ring check, on each built primitive and "
+                                            "its composite; one line a cell and check, exit 1 on any FAIL")
+    v.add_argument("specs", nargs="+", metavar="SPEC.py")
+    v.add_argument("--out", default="build", help="the build folder of the primitives, default build")
     a = ap.parse_args(argv)
     try:
         # Check PDK_ROOT before reading specs. Validation would report it as a refused kit field.
         kitmod.pdk_root()
         if a.cmd == "build":
             build(a.specs, Path(a.out))
+        elif a.cmd == "check-layout":
+            return checks.run([s for f in a.specs for s in load(f)], Path(a.out))
         elif a.cmd == "area":
             rows = []
             for f in a.specs:

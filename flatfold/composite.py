@@ -16,6 +16,7 @@ from . import kit as kitmod
 ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 JUNCTIONS = ([("right", o) for o in ("R0", "MX", "MY", "R180")] + [("above", o) for o in ("R0", "MX", "MY", "R180")]
              + [("left", o) for o in ("MY", "R180")] + [("below", o) for o in ("MX", "R180")])
+COPIES = 2 * len(JUNCTIONS)   # placed copies of the cell in its composite
 ISLAND_GAP = 3000  # nm between islands: clear of every spacing rule, n-well to n-well included
 
 

@@ -10,6 +10,8 @@ import klayout.db as db
 from .. import device as devgeom
 from .. import kit as kitmod
 from .. import magic
+from ..checks.centroid import Matched
+from ..checks.rings import Ring
 from ..errors import SpecError
 from ..route import R, Painter, mcon, ring, via1
 
@@ -163,6 +165,12 @@ class Pair:
                 f"XMA {n['da']} {n['ga']} {n['s']} {n['body']} {model} {size}\n"
                 f"XMB {n['db']} {n['gb']} {n['s']} {n['body']} {model} {size}\n"
                 f".ends {self.name}\n")
+
+    def matched(self) -> Matched:
+        return Matched(drains=(self.nets["da"], self.nets["db"]), source=self.nets["s"], dummies=self.dummies)
+
+    def rings(self) -> list[Ring]:
+        return [Ring(self.ring, self.nets["body"])]
 
     def devices(self) -> list[magic.Device]:
         """Every device variant the draw may use, so that Magic runs once for all of them."""
