@@ -82,9 +82,12 @@ changes, B budgets) with the impact.
      - Each patch is sized on the patched copy and states its measured figure. booster_bias_raise gets a
        second entry on window_p_high. Benches print failing values instead of voiding. The centroid check
        demands the spec's dummy count at each end. Section 6.
-     - open: issue 3, centroid check with delete_dummy, on the dummies = 2 case
-       ``tests/cases/good/pair_p_baab2.py``. Issue 9, booster faults. ``booster_bias_raise_window`` is
-       declared in ``signoff/ota.toml``.
+     - Centroid part handled in issue 4. ``make check-layout`` demands the spec's dummy count at each end
+       of every row. The planted ``delete_dummy`` takes one finger from the left dummies of the
+       dummies = 2 case ``tests/cases/good/pair_p_baab2.py`` and leaves one dummy at each end, and the check
+       fails it. ``tests/test_layout_checks.py`` has a row with one dummy where the spec says two, at
+       either end. Open: issue 9, booster faults. ``booster_bias_raise_window`` is declared in
+       ``signoff/ota.toml``.
    * - DR-09 The abutment set misses junction kinds and cannot see a short.
      - R0 always sits left of or below its copy, so left-to-left junctions are never built. Metal of two nets
        touching across a junction merges unseen by DRC, and composites have no netlist for LVS. A dnw_ring
@@ -278,3 +281,13 @@ changes, B budgets) with the impact.
      - ``make`` installs the package from a stamp and defaults PDK_ROOT as ``.ci/run`` does. A missing kit
        is a kit error with exit 1. A ``flatfold`` command builds a user's own spec file.
      - handled: ``tests/test_cli.py``; ``.ci/run`` on a clean clone with an empty HOME.
+   * - DR-33 The OTA-sized input pair misses the stretch offset sigma.
+     - pair_p_ota, pfet_01v8_lvt 20 um / 0.35 um a side, reads 4.91 mV sigma of input offset over 60
+       samples, extracted at tt, against 2.0 mV. The kit's threshold mismatch gives 5.82 mV for the two
+       sides at this size.
+     - B, stretch row
+     - None yet. Sigma falls as one over the square root of gate area, so 2.0 mV needs about six times the
+       area a side, and with it six times the pair's Cgg on the input, which lowers beta and the loop's
+       unity-gain frequency. The hand analysis (issue 9) trades the pair's size against beta.
+     - open: ``flatfold:stretch:pair_offset_sigma`` in ``signoff/pending`` prints the figure.
+       ``tests/test_pair_mc.py`` compares it with the kit's mismatch coefficient.

@@ -1,11 +1,7 @@
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
-
-from flatfold import kit, spec
+from decks import plant, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = sorted((ROOT / "tests" / "cases" / "good").glob("pair_*.py"))
@@ -13,26 +9,10 @@ TAGS = ("abba", "baab2", "ota", "abab", "lean", "pnarrow", "nnarrow")
 
 
 def run(tmp_path: Path, plants: dict, drop: str = "") -> dict:
-    deck = (ROOT / "benches" / "pair.sp").read_text().replace("{vdd}", "1.2")
+    deck = (ROOT / "benches" / "pair.sp").read_text()
     for (tag, side), volts in plants.items():
-        # Planted offset in series with the gate source's reference
-        pat = re.compile(rf"^(E{tag}_{side}\s+\S+\s+)(\S+)", re.M)
-        m = pat.search(deck)
-        assert m, f"no gate source E{tag}_{side} in the bench"
-        deck = pat.sub(rf"\1off_{tag}_{side}", deck)
-        deck += f"\nVoff_{tag}_{side} off_{tag}_{side} {m.group(2)} {volts}\n"
-    lib = kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice"
-    cells = "".join(s.netlist("test") for p in GOOD for s in spec.load(p) if s.name != drop)
-    title, rest = deck.split("\n", 1)
-    body = rest.replace(".end\n", "").rstrip()
-    text = f"{title}\n.lib {lib} tt\n.temp 27\n{cells}\n{body}\n.end\n"
-    (tmp_path / "bench.sp").write_text(text)
-    # Bin the models on the finger width (W/NF) as signoff's ngspice does. Binned on the total width, the
-    # narrow pairs land in bins whose parameters BSIM4 refuses, and the others in the wrong bins.
-    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    out = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    return {name: float(v) for name, v in re.findall(r"^(vos_\w+)\s*=\s*(\S+)", out.stdout, re.M)}
+        deck = plant(deck, f"E{tag}_{side}", volts)
+    return simulate(tmp_path, deck, [p for p in GOOD if p.stem != drop])
 
 
 def test_no_plant_reads_near_zero(tmp_path):
