@@ -86,8 +86,9 @@ changes, B budgets) with the impact.
        of every row. The planted ``delete_dummy`` takes one finger from the left dummies of the
        dummies = 2 case ``tests/cases/good/pair_p_baab2.py`` and leaves one dummy at each end, and the check
        fails it. ``tests/test_layout_checks.py`` has a row with one dummy where the spec says two, at
-       either end. Open: issue 9, booster faults. ``booster_bias_raise_window`` is declared in
-       ``signoff/ota.toml``.
+       either end. ``signoff run -v signoff/primitives.toml`` in ``.ci/run`` at commit 2c3dfff prints the
+       faults check PASS with delete_dummy and open_ring caught. Open: issue 9, booster faults.
+       ``booster_bias_raise_window`` is declared in ``signoff/ota.toml``.
    * - DR-09 The abutment set misses junction kinds and cannot see a short.
      - R0 always sits left of or below its copy, so left-to-left junctions are never built. Metal of two nets
        touching across a junction merges unseen by DRC, and composites have no netlist for LVS. A dnw_ring
@@ -283,8 +284,8 @@ changes, B budgets) with the impact.
      - handled: ``tests/test_cli.py``; ``.ci/run`` on a clean clone with an empty HOME.
    * - DR-33 The OTA-sized input pair misses the stretch offset sigma.
      - pair_p_ota, pfet_01v8_lvt 20 um / 0.35 um a side, reads 4.91 mV sigma of input offset over 60
-       samples, extracted at tt, against 2.0 mV. The kit's threshold mismatch gives 5.82 mV for the two
-       sides at this size.
+       samples, extracted at tt, against 2.0 mV (``signoff run -v signoff/primitives.toml`` in ``.ci/run``
+       at commit 2c3dfff). The kit's threshold mismatch gives 5.82 mV for the two sides at this size.
      - B, stretch row
      - None yet. Sigma falls as one over the square root of gate area, so 2.0 mV needs about six times the
        area a side, and with it six times the pair's Cgg on the input, which lowers beta and the loop's

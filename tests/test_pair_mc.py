@@ -10,8 +10,8 @@ from flatfold import kit, spec
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "good" / "pair_p_ota.py"
 
-# Figure of the row pair_offset_sigma from `signoff run signoff/primitives.toml --only spec` on 79c7d43 with
-# benches/pair_mc.sp and its [[bench]] entry added: extracted pair_p_ota at tt, sigma of 60 samples.
+# Figure of the row pair_offset_sigma from `signoff run -v signoff/primitives.toml` in .ci/run at commit 2c3dfff:
+# extracted pair_p_ota at tt, sigma of 60 samples.
 SIGNOFF_SIGMA_MV = 4.914
 
 
