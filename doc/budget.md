@@ -18,13 +18,12 @@ its children.
 
 Per bench, on the extracted netlists:
 
-| bench | runs | corners x supplies x temperatures, or samples | CI minutes |
-|---|---|---|---|
-| pair (seven cells in one deck) | 30 | 5 x 2 x 3 | |
-| pair_mc (pair_p_ota) | 60 | 60 mismatch samples at tt | |
-| total | 90 | | 1.34 |
+| bench | runs | corners x supplies x temperatures, or samples |
+|---|---|---|
+| pair (seven cells in one deck) | 30 | 5 x 2 x 3 |
+| pair_mc (pair_p_ota) | 60 | 60 mismatch samples at tt |
 
-signoff's report.json gives one time for the spec check, 80.2 s for both benches together, and none per
-bench. Of the primitives sign-off, DRC of the fourteen cells takes 32.9 s, LVS 49.4 s, extraction 49.3 s and
+signoff's report.json gives one time for the spec check, 80.2 s (1.34 CI minutes) for both benches together,
+and none per bench. Of the primitives sign-off, DRC of the fourteen cells takes 32.9 s, LVS 49.4 s, extraction 49.3 s and
 the two planted faults 14.1 s. signoff runs its checks side by side, so these times overlap and the spec
 check's time includes its wait for extraction.
