@@ -84,5 +84,6 @@ def judge(island: Island, m: Matched) -> list[str]:
             ends.append(n)
         for end, n in zip(("left", "right"), ends):
             if n != m.dummies:
-                problems.append(f"{where} ends in {counted(n, 'dummy finger')} on the {end}, the spec's count is {m.dummies}")
+                problems.append(f"{where} ends in {counted(n, 'dummy finger')} on the {end}, "
+                                f"the spec's count is {m.dummies}")
     return problems

@@ -114,8 +114,7 @@ class Extraction:
     def _probe(self, layer, p: db.Point):
         return self.l2n.probe_net(layer, db.DPoint(p.x * self.ly.dbu, p.y * self.ly.dbu))
 
-    def net(self, layer_name_or_region, p: db.Point) -> Net | None:
-        layer = self.layer.get(layer_name_or_region, layer_name_or_region)
+    def net(self, layer: db.Region, p: db.Point) -> Net | None:
         n = self._probe(layer, p)
         if n is None:
             return None

@@ -53,7 +53,7 @@ def judge(ex: Extraction, island: db.Box, ring: Ring) -> list[str]:
     # TIED
     # Any point of a Manhattan loop's first trapezoid lies on the tap.
     piece = loop.decompose_trapezoids()[0].bbox()
-    net = ex.net("tap.drawing", piece.center())
+    net = ex.net(ex.layer["tap.drawing"], piece.center())
     if net is None or not net.labels:
         problems.append(f"the ring is tied to no labelled net, the spec's is {ring.net}")
     elif net.labels != {ring.net}:
