@@ -155,8 +155,7 @@ def write_ring(tmp_path: Path, kind: str = "ntap", net: str = "VDD", gap: int = 
     tap = db.Region(outer) - db.Region(inner)
     if gap:
         tap -= db.Region(db.Box(inner.right, 700, outer.right, 700 + gap))
-    ring_layer = cell.layout().layer(*K.layer("tap.drawing"))
-    cell.shapes(ring_layer).insert(tap)
+    cell.shapes(cell.layout().layer(*K.layer("tap.drawing"))).insert(tap)
     cell.shapes(cell.layout().layer(*K.layer("li1.drawing"))).insert(tap)
     box(cell, "licon1.drawing", outer.left + 60, 600, outer.left + 230, 770)
     box(cell, "mcon.drawing", outer.left + 60, 1000, outer.left + 230, 1170)
@@ -167,8 +166,8 @@ def write_ring(tmp_path: Path, kind: str = "ntap", net: str = "VDD", gap: int = 
     box(cell, implant, outer.left - 125, outer.bottom - 125, outer.right + 125, outer.top + 125)
     if kind == "ntap":
         box(cell, "nwell.drawing", outer.left - 180, outer.bottom - 180, outer.right + 180, outer.top + 180)
-    box(cell, "prBoundary.boundary", outer.left - 180, outer.bottom - 180, outer.right + 1180 + (3000 if outside else 0),
-        outer.top + 180)
+    right = 4000 if outside else outer.right + 180
+    box(cell, "prBoundary.boundary", outer.left - 180, outer.bottom - 180, right, outer.top + 180)
     gds = tmp_path / "fixture.gds"
     ly.write(str(gds))
     return gds
