@@ -1,10 +1,3 @@
-"""Abutment composites: a primitive beside copies of itself, so that signoff's DRC and LVS judge the junctions.
-
-Twelve junctions, each an island of the cell in R0 and one copy abutted boundary to boundary: the copy in R0,
-MX, MY and R180 on its right and above it, in MY and R180 on its left, in MX and R180 below it. The islands
-stand apart; their rings carry one net, joined at the level above (signoff's `joined`). The generated
-netlist gives every instance its own nets but the ring net.
-"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -13,6 +6,8 @@ import klayout.db as db
 
 from . import kit as kitmod
 
+# Each junction is an island of the cell in R0 and one copy abutted boundary to boundary. The islands stand
+# apart and their rings carry one net, joined at the level above (signoff's `joined`).
 ORIENT = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180": db.Trans.R180}
 JUNCTIONS = ([("right", o) for o in ("R0", "MX", "MY", "R180")] + [("above", o) for o in ("R0", "MX", "MY", "R180")]
              + [("left", o) for o in ("MY", "R180")] + [("below", o) for o in ("MX", "R180")])
