@@ -47,8 +47,7 @@ signoff: gds netlist
 	$(SIGNOFF) run -v signoff/primitives.toml
 	$(SIGNOFF) run -v signoff/ota.toml
 
-test: gds netlist
-	$(PYTHON) -m flatfold check-layout $(CASES) --out build
+test: check-layout netlist
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run -v signoff/primitives.toml
 	$(SIGNOFF) run -v signoff/ota.toml

@@ -5,8 +5,6 @@ from pathlib import Path
 
 from flatfold import kit, spec
 
-ROOT = Path(__file__).resolve().parents[1]
-
 
 def plant(deck: str, source: str, volts: float) -> str:
     """A voltage source in series with the reference of the gate source named `source`."""

@@ -92,7 +92,7 @@ class Extraction:
             l2n.connect(a, b)
         for a in (poly, self.sd, self.layer["tap.drawing"]):
             l2n.connect(self.layer["licon1.drawing"], a)
-        self.texts = []
+        texts = []
         for metal, prefix in LABELS.items():
             for purpose in ("label", "pin"):
                 name = f"{prefix}.{purpose}"
@@ -100,11 +100,11 @@ class Extraction:
                     continue
                 t = l2n.make_text_layer(ly.layer(*kit.layer(name)), name)
                 l2n.connect(self.layer[metal], t)
-                self.texts.append((metal, t))
+                texts.append((metal, t))
         l2n.extract_netlist()
         # Label texts per net
         self.labels: dict = {}
-        for metal, t in self.texts:
+        for metal, t in texts:
             for text in t.each():
                 p = text.position()
                 net = self._probe(self.layer[metal], p)
