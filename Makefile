@@ -11,7 +11,7 @@ STAMP := build/.installed
 GDS   := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/gds/%_abut.gds)
 NET   := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%_abut.spice)
 
-.PHONY: all gds netlist extract area check-layout lef sym va datasheet signoff test clean
+.PHONY: all gds netlist extract area analysis check-layout lef sym va datasheet signoff test clean
 all: gds netlist extract
 
 gds: $(GDS)
@@ -40,6 +40,11 @@ area: gds
 	$(PYTHON) -m flatfold area $(CASES) --out build > build/area.md
 	mv build/area.md doc/area.md
 
+# Hand analysis of the OTA from device sweeps of the kit's models (doc/hand-analysis.md, committed).
+analysis: | $(STAMP)
+	$(PYTHON) -m flatfold analysis --out build > build/hand-analysis.md
+	mv build/hand-analysis.md doc/hand-analysis.md
+
 lef sym va datasheet:
 	@echo "make $@: not built yet; see signoff/pending (flatfold:view:...)"; exit 1
 
@@ -47,7 +52,9 @@ signoff: gds netlist
 	$(SIGNOFF) run -v signoff/primitives.toml
 	$(SIGNOFF) run -v signoff/ota.toml
 
-test: check-layout netlist
+# The committed hand analysis must be the one that this tree writes; only its run line may differ.
+test: check-layout netlist analysis
+	git diff --exit-code -I '^Run: ' -- doc/hand-analysis.md
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run -v signoff/primitives.toml
 	$(SIGNOFF) run -v signoff/ota.toml

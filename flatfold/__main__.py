@@ -7,6 +7,8 @@ import tempfile
 from pathlib import Path
 
 from . import area, checks, composite, magic
+from .analysis import devices as analysis_devices
+from .analysis import equations, report, sections
 from . import kit as kitmod
 from .spec import SpecError, load
 
@@ -66,12 +68,16 @@ def main(argv=None) -> int:
                                             "its composite; one line a cell and check, exit 1 on any FAIL")
     v.add_argument("specs", nargs="+", metavar="SPEC.py")
     v.add_argument("--out", default="build", help="the build folder of the primitives, default build")
+    h = sub.add_parser("analysis", help="hand analysis of the OTA from device sweeps, as markdown on stdout")
+    h.add_argument("--out", default="build", help="folder of the sweep runs, default build")
     a = ap.parse_args(argv)
     try:
         # Check PDK_ROOT before reading specs. Validation would report it as a refused kit field.
         kitmod.pdk_root()
         if a.cmd == "build":
             build(a.specs, Path(a.out))
+        elif a.cmd == "analysis":
+            print(report.run(Path(a.out)), end="")
         elif a.cmd == "check-layout":
             return checks.run([s for f in a.specs for s in load(f)], Path(a.out))
         elif a.cmd == "area":
@@ -96,6 +102,9 @@ def main(argv=None) -> int:
         return 1
     except FileNotFoundError as e:
         print(f"flatfold: {e}", file=sys.stderr)
+        return 1
+    except (analysis_devices.DeviceError, equations.AnalysisError, sections.SectionError) as e:
+        print(f"flatfold: analysis: {e}", file=sys.stderr)
         return 1
     except magic.MagicError as e:
         print(f"flatfold: {e}", file=sys.stderr)

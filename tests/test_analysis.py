@@ -1,0 +1,186 @@
+import math
+
+import pytest
+
+from flatfold.analysis import design, equations
+from flatfold.analysis.design import MARGIN, POINTS, Need, Stack
+from flatfold.analysis.equations import AnalysisError
+
+# REFERENCE FIGURES
+
+
+def test_reference_gain():
+    a0 = equations.a0_required(14, 2.0, 1.0)
+    assert equations.db(a0) == pytest.approx(84.29, abs=0.005)
+    assert abs(equations.db(a0) - 84.3) <= 0.05
+
+
+def test_reference_splits():
+    rows = {(r.name, r.half_lsb): r.gbw for r in equations.splits(50e6, 14)}
+    assert rows[("two thirds of the half period", "2^-15")] / 1e6 == pytest.approx(248.2, abs=0.05)
+    assert rows[("T/6", "2^-14")] / 1e6 == pytest.approx(463.3, abs=0.05)
+
+
+def test_no_split_gives_257():
+    best, distance = equations.nearest(equations.splits(50e6, 14), 257e6)
+    assert (best.name, best.half_lsb) == ("two thirds of the half period", "2^-15")
+    assert distance == pytest.approx(-0.034, abs=0.001)
+
+
+def test_our_case_gain():
+    assert equations.a0_required(10, 1.0, 0.5) == pytest.approx(1023)
+
+
+# SETTLING
+
+
+def test_settling_by_hand():
+    # gm/Id 15, beta 0.75: linear from 88.9 mV, slewing at 2 pi 124 MHz / 15.
+    s = equations.settling(124e6, 0.75, 15.0, 1.0, 5e-4)
+    rate = 2 * math.pi * 124e6 / 15
+    assert s.slew == pytest.approx((0.5 - 1 / (15 * 0.75)) / rate)
+    assert s.linear == pytest.approx(math.log((1 / 11.25) / 2.5e-4) / (2 * math.pi * 0.75 * 124e6))
+    assert s.total == pytest.approx(18e-9, rel=0.01)
+
+
+def test_ugf_for_inverts_settling():
+    f = equations.ugf_for(18e-9, 0.8, 12.0, 1.0, 5e-4)
+    assert equations.settling(f, 0.8, 12.0, 1.0, 5e-4).total == pytest.approx(18e-9)
+
+
+def test_settling_refuses_beta_above_one():
+    with pytest.raises(AnalysisError):
+        equations.settling(100e6, 1.2, 15.0, 1.0, 5e-4)
+
+
+# WINDOW, EQ. (10)
+
+
+def test_window_inside():
+    w = equations.window(w_u=100e6, beta=0.8, w_booster=200e6, w_p2=400e6)
+    assert (w.low, w.high, w.inside) == (pytest.approx(2.5), pytest.approx(2.0), True)
+
+
+def test_window_just_past_the_low_bound():
+    w = equations.window(w_u=100e6, beta=0.8, w_booster=79.9e6, w_p2=400e6)
+    assert w.low < 1 and not w.inside
+
+
+def test_window_just_past_the_high_bound():
+    w = equations.window(w_u=100e6, beta=0.8, w_booster=400.1e6, w_p2=400e6)
+    assert w.high < 1 and not w.inside
+
+
+def test_window_on_the_bounds_is_inside():
+    assert equations.window(w_u=100e6, beta=0.8, w_booster=80e6, w_p2=80e6).inside
+
+
+def test_window_booster_and_pole_in_both_orders():
+    a = equations.window(w_u=100e6, beta=0.8, w_booster=150e6, w_p2=300e6)
+    b = equations.window(w_u=100e6, beta=0.8, w_booster=300e6, w_p2=150e6)
+    assert a.inside and not b.inside
+    assert b.high == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("bad", [None, 0.0, -1.0, float("nan"), "100e6"])
+def test_window_refuses_missing_or_non_positive(bad):
+    with pytest.raises(AnalysisError):
+        equations.window(w_u=bad, beta=0.8, w_booster=200e6, w_p2=400e6)
+    with pytest.raises(AnalysisError):
+        equations.window(w_u=100e6, beta=0.8, w_booster=200e6, w_p2=bad)
+
+
+def test_window_refuses_a_missing_argument():
+    with pytest.raises(TypeError):
+        equations.window(w_u=100e6, beta=0.8, w_booster=200e6)
+
+
+# NOISE
+
+
+def test_quantization_noise():
+    assert equations.quantization_noise(10, 1.0) == pytest.approx(282e-6, abs=0.5e-6)
+
+
+def test_cs_leaves_the_budget_full():
+    cs = equations.cs_for(282e-6, 140e-6, 125.0)
+    assert math.hypot(140e-6, equations.ktc(cs, 125.0)) == pytest.approx(282e-6)
+
+
+def test_cs_refuses_a_spent_budget():
+    with pytest.raises(AnalysisError):
+        equations.cs_for(140e-6, 141e-6, 27.0)
+
+
+def test_hold_noise_by_hand():
+    # 2 kT gamma F / (beta C): 2 x 4.14e-21 x 2.5 / (0.75 x 1.3e-12) at 27 C.
+    v = equations.hold_noise(1.3e-12, 0.75, 1.0, 2.5, 27.0)
+    assert v == pytest.approx(math.sqrt(2 * 1.380649e-23 * 300.15 * 2.5 / (0.75 * 1.3e-12)))
+    assert 140e-6 < v < 150e-6
+
+
+# HEADROOM AND BUDGET
+
+
+def _stack(available, vdsat_outer, vdsat_cascode):
+    return Stack("top", Need("M_src", ("fs", 125.0), vdsat_outer), Need("M_casc_p", ("fs", 125.0), vdsat_cascode),
+                 available)
+
+
+def test_stack_one_mv_short():
+    s = _stack(0.100 + 0.110 + 2 * MARGIN - 0.001, 0.100, 0.110)
+    assert s.short and s.margin == pytest.approx(-0.0005)
+
+
+def test_stack_exactly_full_fits():
+    s = _stack(0.100 + 0.110 + 2 * MARGIN, 0.100, 0.110)
+    assert not s.short and s.margin == pytest.approx(0, abs=1e-12)
+
+
+def test_vcm_balances_the_stacks():
+    v = design.vcm(top=0.30, bottom=0.25)
+    top = design.VDD - v - 0.30
+    bottom = v - 0.25
+    assert abs(top - bottom) <= 0.005
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_two_points_in_both_orders(order):
+    a, b = POINTS[0], POINTS[-1]
+    values = dict([(a, 0.118), (b, 0.092)][::order])
+    assert design.worst(values) == (a, 0.118)
+    assert design.worst(values, min) == (b, 0.092)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(AnalysisError):
+        design.worst({})
+
+
+def test_current_just_over_600():
+    rows = [("core", "pair", 590.1e-6, False), ("IREF", "reference input", 10e-6, False)]
+    assert design.tally(rows, {POINTS[0]: 1.0})["over"]
+
+
+def test_current_at_600_is_inside():
+    rows = [("core", "pair", 590e-6, False), ("IREF", "reference input", 10e-6, False)]
+    assert not design.tally(rows, {POINTS[0]: 1.0})["over"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_current_worst_drift_in_both_orders(order):
+    rows = [("core", "pair", 500e-6, False), ("Ap", "boosters", 100e-6, True)]
+    drift = dict([(POINTS[0], 1.05), (POINTS[-1], 0.9)][::order])
+    t = design.tally(rows, drift)
+    assert t["point"] == POINTS[0] and t["total"] == pytest.approx(605e-6) and t["over"]
+
+
+def test_current_of_nothing_fails():
+    with pytest.raises(AnalysisError):
+        design.tally([], {POINTS[0]: 1.0})
+
+
+def test_phase_margin_by_hand():
+    assert design.phase_margin(100e6, (100e6,)) == pytest.approx(45)
+    with pytest.raises(AnalysisError):
+        design.phase_margin(100e6, (0.0,))

@@ -1,0 +1,200 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from flatfold import kit
+from flatfold.__main__ import main
+from flatfold.analysis import design, devices, report, sections
+from flatfold.analysis.devices import DeviceError
+from flatfold.analysis.sections import SectionError
+
+NGSPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+@pytest.fixture(scope="session")
+def curves(tmp_path_factory):
+    return devices.sweep(kit.load(), tmp_path_factory.mktemp("sweeps"))
+
+
+@pytest.fixture(scope="session")
+def sized(curves):
+    k = kit.load()
+    avt = report.mismatch(k.root)
+    s = design.size(curves, avt)
+    return s, design.balance(curves, s.devices, avt, design.REPLICA)
+
+
+# MODEL SECTIONS
+
+def _shift(text, switch):
+    m = re.search(rf"sw_vth0_sky130_fd_pr__{switch} = \{{0\.0\+corner_factor\*(\S+)\}}", text)
+    assert m, switch
+    return float(m.group(1))
+
+
+def test_labels_follow_each_parameter_file():
+    root = kit.load().root
+    for section in sections.SECTIONS:
+        text = sections.parameter_file(root, section).read_text()
+        for device, speed in sections.label(root, section).items():
+            shift = _shift(text, sections.SWITCH[device])
+            slower = shift > 0 if sections.KIND[device] == "nmos" else shift < 0
+            if speed == "fast":
+                assert not slower and shift != 0, (section, device, shift)
+            elif speed == "slow":
+                assert slower, (section, device, shift)
+            else:
+                assert shift == 0, (section, device, shift)
+
+
+def test_labels_follow_the_simulated_threshold(curves):
+    root = kit.load().root
+    for section in ("ss", "ff", "sf", "fs"):
+        for device, speed in sections.label(root, section).items():
+            l = devices.LENGTHS[device][0]
+            vth = curves[(device, l, section, 27.0, "vds150")].data["vth"][0]
+            typical = curves[(device, l, "tt", 27.0, "vds150")].data["vth"][0]
+            assert (vth < typical) == (speed == "fast"), (section, device, vth, typical)
+
+
+def test_sf_is_fast_nmos_slow_pmos():
+    labels = sections.label(kit.load().root, "sf")
+    assert (labels["nfet_01v8_lvt"], labels["pfet_01v8_lvt"]) == ("fast", "slow")
+
+
+def _planted(tmp_path, section, text):
+    folder = tmp_path / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"parameters_fet_{section}.spice").write_text(text)
+    return tmp_path
+
+
+def test_label_of_a_flipped_shift(tmp_path):
+    text = sections.parameter_file(kit.load().root, "sf").read_text()
+    flipped = text.replace("sw_vth0_sky130_fd_pr__pfet_01v8_lvt = {0.0+corner_factor*-0.149}",
+                           "sw_vth0_sky130_fd_pr__pfet_01v8_lvt = {0.0+corner_factor*0.149}")
+    assert flipped != text
+    assert sections.label(_planted(tmp_path, "sf", flipped), "sf")["pfet_01v8_lvt"] == "fast"
+
+
+def test_label_of_a_missing_file_fails(tmp_path):
+    with pytest.raises(SectionError, match="missing"):
+        sections.label(tmp_path, "sf")
+
+
+def test_label_of_a_garbled_file_fails(tmp_path):
+    with pytest.raises(SectionError, match="sw_vth0"):
+        sections.label(_planted(tmp_path, "sf", ".param sw_vth0_sky130_fd_pr__nfet_01v8_lvt = fast\n"), "sf")
+
+
+# DEVICE FIGURES
+
+def test_gm_id_against_hand_calculation(curves):
+    # tt, 27 C, nfet_01v8_lvt 8/0.35 at |Vds| 0.3 V, 0.3 V above its threshold.
+    c = curves[("nfet_01v8_lvt", 0.35, "tt", 27.0, "vds300")]
+    vth = float(c.data["vth"][np.argmin(abs(c.vgs - 0.8))])
+    op = c.at_vgs(vth + 0.3)
+    square_law = 2 / 0.3
+    assert 0.6 < op.gm_id / square_law < 1.4
+    # d ln(Id) / dVgs of the same run's currents
+    i = np.interp([vth + 0.295, vth + 0.305], c.vgs, c.data["id"])
+    slope = (np.log(i[1]) - np.log(i[0])) / 0.01
+    assert op.gm_id == pytest.approx(slope, rel=0.03)
+
+
+def test_at_current_outside_the_sweep_fails(curves):
+    with pytest.raises(DeviceError, match="outside"):
+        curves[("pfet_01v8_lvt", 0.35, "tt", 27.0, "vds150")].at_current(1.0)
+
+
+def test_parse_of_a_garbled_line_fails():
+    text = " v-sweep @m.x[id]\n 0.0 1e-9\n 0.1 nonsense\n 0.2 3e-9\n"
+    with pytest.raises(DeviceError, match="unparsed"):
+        devices.parse(text, "nfet_01v8_lvt", "tt", 27.0)
+
+
+def test_parse_of_a_missing_column_fails():
+    text = " v-sweep @m.x[id]\n 0.0 1e-9\n 0.1 2e-9\n 0.2 3e-9\n"
+    with pytest.raises(DeviceError, match="no column"):
+        devices.parse(text, "nfet_01v8_lvt", "tt", 27.0)
+
+
+def test_parse_of_a_short_output_fails():
+    with pytest.raises(DeviceError):
+        devices.parse(" v-sweep\n", "nfet_01v8_lvt", "tt", 27.0)
+
+
+# HEADROOM AGAINST A SECOND SIMULATION
+
+def test_top_stack_against_its_operating_point(curves, sized, tmp_path):
+    s, bal = sized
+    src, casc = s.devices["M_src"], s.devices["M_casc_p"]
+    top = bal["top"]
+    point = top.outer.point
+    vsg_src = src.op(curves, point).vgs
+    vsg_casc = casc.op(curves, point).vgs
+    v_out = design.VDD - top.available
+    lib = kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice"
+    fs, fc = design.fingered(src), design.fingered(casc)
+    deck = f"""* PMOS top stack alone at its worst point
+.lib {lib} {point[0]}
+.temp {point[1]:g}
+Vdd vdd 0 {design.VDD}
+Vgs g_src 0 {design.VDD - vsg_src}
+* Ap as an ideal amplifier holding the inner node at its reference
+Vref ref 0 {bal['v_source']}
+Eboost boost 0 ref p 10000
+Vgc g_casc boost {bal['v_source'] - vsg_casc}
+Vout out 0 {v_out}
+Xsrc p g_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w={fs.w:g} l={src.l:g} nf={fs.fingers}
+Xcasc out g_casc p vdd sky130_fd_pr__pfet_01v8_lvt w={fc.w:g} l={casc.l:g} nf={fc.fingers}
+.control
+op
+print @m.xsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(p)
+print @m.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.endc
+.end
+"""
+    (tmp_path / "stack.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(NGSPICE_INIT)
+    out = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    got = {k: float(v) for k, v in re.findall(r"^(\S+) = (\S+)", out.stdout, re.M)}
+    current = abs(got["@m.xsrc.msky130_fd_pr__pfet_01v8_lvt[id]"])
+    v_p = got["v(p)"]
+    margin_src = design.VDD - v_p - got["@m.xsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"] - design.MARGIN
+    margin_casc = v_p - v_out - got["@m.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"] - design.MARGIN
+    assert current == pytest.approx(src.current, rel=0.15)
+    assert margin_src == pytest.approx(top.inner - top.outer.vdsat - design.MARGIN, abs=0.02)
+    assert margin_casc == pytest.approx(top.available - top.inner - top.cascode.vdsat - design.MARGIN, abs=0.02)
+
+
+# MISSING INPUTS
+
+def test_sweep_without_models_fails(tmp_path):
+    k = kit.Kit(name="sky130", root=tmp_path, grid=0.005)
+    with pytest.raises(DeviceError, match="missing"):
+        devices.sweep(k, tmp_path / "out")
+
+
+def test_mismatch_without_models_fails(tmp_path):
+    with pytest.raises(report.equations.AnalysisError, match="missing"):
+        report.mismatch(tmp_path)
+
+
+def test_nokit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.load("nokit")
+
+
+def test_analysis_without_a_kit_exits_1(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.load.cache_clear()
+    try:
+        assert main(["analysis", "--out", str(tmp_path / "build")]) == 1
+    finally:
+        kit.load.cache_clear()
+    assert "flatfold: kit:" in capsys.readouterr().err
