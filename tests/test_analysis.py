@@ -184,3 +184,21 @@ def test_phase_margin_by_hand():
     assert design.phase_margin(100e6, (100e6,)) == pytest.approx(45)
     with pytest.raises(AnalysisError):
         design.phase_margin(100e6, (0.0,))
+
+
+# INPUT COMMON-MODE WINDOW
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fixed_vincm_with_50_mv_each_side(order):
+    rows = dict([(POINTS[0], (0.20, 0.40, 0.3)), (POINTS[-1], (0.25, 0.35, 0.1))][::order])
+    v = design.vincm(rows)
+    assert v["fixed"] and v["value"] == pytest.approx(0.30)
+    assert (v["low_point"], v["high_point"]) == (POINTS[-1], POINTS[-1])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vincm_just_short_of_100_mv_needs_a_replica(order):
+    rows = dict([(POINTS[0], (0.20, 0.40, 0.3)), (POINTS[-1], (0.25, 0.3499, 0.1))][::order])
+    v = design.vincm(rows)
+    assert not v["fixed"] and v["value"] is None
+    assert v["narrowest"] == pytest.approx(0.0999) and v["narrow_point"] == POINTS[-1]

@@ -198,3 +198,45 @@ def test_analysis_without_a_kit_exits_1(tmp_path, monkeypatch, capsys):
     finally:
         kit.load.cache_clear()
     assert "flatfold: kit:" in capsys.readouterr().err
+
+
+def test_folding_pole_against_an_ac_simulation(curves, sized, tmp_path):
+    s, bal = sized
+    devs = dict(s.devices)
+    devs["M_tail"] = s.devices["M_tail"]
+    point = design.worst({p: design.poles(curves, devs, p, s.cs)["fold"] for p in design.POINTS}, min)[0]
+    low, high, vsg_in = design.window_of(curves, devs, bal["v_fold"])[point]
+    vincm = (low + high) / 2
+    sink, casc, pair = (design.fingered(devs[n]) for n in ("M_sink", "M_casc_n", "M_in"))
+    lib = kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice"
+    deck = f"""* folding node of one half circuit, bodies on sources as in the sweeps
+.lib {lib} {point[0]}
+.temp {point[1]:g}
+Vout out 0 {bal['vcm']}
+Vgc g_casc 0 {bal['v_fold'] + devs['M_casc_n'].op(curves, point).vgs}
+Vgs g_sink 0 {devs['M_sink'].op(curves, point).vgs}
+Vtail tail 0 {vincm + vsg_in}
+Vin g_pair 0 {vincm}
+Xsink x g_sink 0 0 sky130_fd_pr__nfet_01v8_lvt w={sink.w:g} l={sink.l:g} nf={sink.fingers}
+Xcasc out g_casc x x sky130_fd_pr__nfet_01v8_lvt w={casc.w:g} l={casc.l:g} nf={casc.fingers}
+Xpair x g_pair tail tail sky130_fd_pr__pfet_01v8_lvt w={pair.w:g} l={pair.l:g} nf={pair.fingers}
+* unit current into the folding node
+Iprobe 0 x dc 0 ac 1
+.control
+ac dec 100 1e6 1e10
+let z = mag(v(x))
+meas ac z0 find z at=1e6
+let edge = z0 / sqrt(2)
+meas ac pole when z=edge fall=1
+print v(x)[0]
+.endc
+.end
+"""
+    (tmp_path / "fold.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text(NGSPICE_INIT)
+    out = subprocess.run(["ngspice", "-b", "fold.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    got = dict(re.findall(r"^(pole|z0)\s*=\s*(\S+)", out.stdout, re.M))
+    assert "pole" in got, out.stdout + out.stderr
+    expected = design.poles(curves, devs, point, s.cs)["fold"]
+    assert float(got["pole"]) == pytest.approx(expected, rel=0.3)

@@ -4,8 +4,8 @@ import itertools
 import math
 from dataclasses import dataclass, field, replace
 
-from .devices import TEMPS, Curve, DeviceError, Op
-from .equations import AnalysisError, hold_noise, ktc, positive, quantization_noise, settling, ugf_for
+from .devices import TEMPS, DeviceError, Op
+from .equations import AnalysisError, hold_noise, ktc, positive, quantization_noise, settling
 from .sections import SECTIONS
 
 POINTS = tuple((s, t) for s in SECTIONS for t in TEMPS)
@@ -20,7 +20,6 @@ CR = 0.1e-12          # F, CMFB refresh capacitor per output in phi2, planned
 STEP = 1.0            # V differential
 TOLERANCE = 5e-4      # of the step, 0.5 mV
 SETTLE = 18e-9        # s, 20 ns less 2 ns kept for the doublet
-UGF_FLOOR = 100e6
 BUDGET = 600e-6
 IREF = 10e-6
 BITS, SPAN = 10, 1.0
@@ -43,7 +42,7 @@ class Device:
     density: float        # A/um at which it is sized
     mode: str = "vds150"
     count: int = 2        # devices of this name in the OTA
-    finger: float = 0.0   # um per finger, filled by finish()
+    finger: float = 0.0   # um per finger, set by fingered()
     fingers: int = 0
 
     @property
@@ -104,12 +103,17 @@ class Stack:
 
     @property
     def short(self) -> bool:
-        return self.margin < 0
+        return microvolts(self.margin) < 0
 
     @property
     def inner(self) -> float:
         """Voltage across the outer device."""
         return self.outer.need + self.margin
+
+
+def microvolts(v: float) -> int:
+    """Whole microvolts, so that float sums landing on a limit are judged as on it."""
+    return round(v * 1e6)
 
 
 def cm_error(sigma: float) -> float:
@@ -206,7 +210,7 @@ def search_stacks(curves: dict, devs: dict, avt: dict, replica: float) -> dict:
         trial = core(devs["M_in"].current, devs["M_src"].current, j)
         try:
             b = balance(curves, trial, avt, replica)
-            if min(b["top"].margin, b["bottom"].margin) < 0:
+            if b["top"].short or b["bottom"].short:
                 continue
             pole = min(min(p["fold"], p["source"]) for p in (poles(curves, trial, x, 1e-12) for x in POINTS))
         except DeviceError:
@@ -241,7 +245,7 @@ def search_tail(curves: dict, devs: dict, v_fold: float) -> float:
             rows = window_of(curves, d, v_fold)
         except DeviceError:
             continue
-        if all(h - lo >= 2 * MARGIN for lo, h, _ in rows.values()):
+        if all(microvolts(h - lo) >= microvolts(2 * MARGIN) for lo, h, _ in rows.values()):
             fit = j
     if fit is None:
         raise AnalysisError("no tail density leaves the pair a 100 mV window at every point")
@@ -425,7 +429,7 @@ def vincm(rows: dict) -> dict:
     low_point, low = worst({p: r[0] for p, r in rows.items()})
     high_point, high = worst({p: r[1] for p, r in rows.items()}, min)
     narrow_point, width = worst({p: r[1] - r[0] for p, r in rows.items()}, min)
-    fixed = high - low >= 2 * MARGIN
+    fixed = microvolts(high - low) >= microvolts(2 * MARGIN)
     return {"low": low, "low_point": low_point, "high": high, "high_point": high_point, "fixed": fixed,
             "value": round((low + high) / 2 / 0.005) * 0.005 if fixed else None,
             "narrowest": width, "narrow_point": narrow_point}
