@@ -127,7 +127,18 @@ def test_parse_of_a_short_output_fails():
         devices.parse(" v-sweep\n", "nfet_01v8_lvt", "tt", 27.0)
 
 
-# HEADROOM AGAINST A SECOND SIMULATION
+# AGAINST A SECOND SIMULATION
+
+def _printed(folder, deck):
+    """Every `name = number` that the deck prints; a deck that prints none fails."""
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(NGSPICE_INIT)
+    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=300,
+                         env={**os.environ, "OMP_NUM_THREADS": "1"})
+    got = {k: float(v) for k, v in re.findall(r"^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", out.stdout, re.M)}
+    assert got, out.stdout + out.stderr
+    return got
+
 
 def test_top_stack_against_its_operating_point(curves, sized, tmp_path):
     s, bal = sized
@@ -158,11 +169,7 @@ print @m.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 .endc
 .end
 """
-    (tmp_path / "stack.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(NGSPICE_INIT)
-    out = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    got = {k: float(v) for k, v in re.findall(r"^(\S+) = (\S+)", out.stdout, re.M)}
+    got = _printed(tmp_path, deck)
     current = abs(got["@m.xsrc.msky130_fd_pr__pfet_01v8_lvt[id]"])
     v_p = got["v(p)"]
     margin_src = design.VDD - v_p - got["@m.xsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat]"] - design.MARGIN
@@ -228,15 +235,9 @@ let z = mag(v(x))
 meas ac z0 find z at=1e6
 let edge = z0 / sqrt(2)
 meas ac pole when z=edge fall=1
-print v(x)[0]
 .endc
 .end
 """
-    (tmp_path / "fold.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text(NGSPICE_INIT)
-    out = subprocess.run(["ngspice", "-b", "fold.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300,
-                         env={**os.environ, "OMP_NUM_THREADS": "1"})
-    got = dict(re.findall(r"^(pole|z0)\s*=\s*(\S+)", out.stdout, re.M))
-    assert "pole" in got, out.stdout + out.stderr
+    got = _printed(tmp_path, deck)
     expected = design.poles(curves, devs, point, s.cs)["fold"]
-    assert float(got["pole"]) == pytest.approx(expected, rel=0.3)
+    assert got["pole"] == pytest.approx(expected, rel=0.3)

@@ -144,7 +144,9 @@ def render(r: dict, run: str) -> str:
           f"- A0 >= 2^11 / beta = {a0_bind:.0f} ({equations.db(a0_bind):.1f} dB) at full-scale output, with the "
           f"lowest beta, {beta_low:.3f}. The dc_gain and gain_fullscale rows ask 70 dB.",
           f"- With the pair's lowest gm/Id, {gm_id_low:.1f}, and that beta, the hold-configuration ugf must be "
-          f"{ugf_target / 1e6:.0f} MHz (the ugf row's floor is 100 MHz).",
+          f"{ugf_target / 1e6:.0f} MHz (the ugf row's floor is 100 MHz), and it slews at "
+          f"{2 * 2 * math.pi * ugf_target / gm_id_low * 1e-6:.0f} V/us differential (the stretch goal is "
+          "100 V/us).",
           f"- The sized design takes {t_worst * 1e9:.1f} ns at {_pt(settle_worst)}: "
           f"{r['settle'][settle_worst].slew * 1e9:.1f} ns slewing at "
           f"{r['settle'][settle_worst].rate * 2e-6:.0f} V/us differential, then "
