@@ -163,6 +163,7 @@ Vout out 0 {v_out}
 Xsrc p g_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w={fs.w:g} l={src.l:g} nf={fs.fingers}
 Xcasc out g_casc p vdd sky130_fd_pr__pfet_01v8_lvt w={fc.w:g} l={casc.l:g} nf={fc.fingers}
 .control
+set num_threads=1
 op
 print @m.xsrc.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsrc.msky130_fd_pr__pfet_01v8_lvt[vdsat] v(p)
 print @m.xcasc.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -230,6 +231,7 @@ Xpair x g_pair tail tail sky130_fd_pr__pfet_01v8_lvt w={pair.w:g} l={pair.l:g} n
 * unit current into the folding node
 Iprobe 0 x dc 0 ac 1
 .control
+set num_threads=1
 ac dec 100 1e6 1e10
 let z = mag(v(x))
 meas ac z0 find z at=1e6
@@ -241,3 +243,9 @@ meas ac pole when z=edge fall=1
     got = _printed(tmp_path, deck)
     expected = design.poles(curves, devs, point, s.cs)["fold"]
     assert got["pole"] == pytest.approx(expected, rel=0.3)
+
+
+def test_sweep_deck_runs_one_thread():
+    # ngspice sets its own OpenMP thread count, so OMP_NUM_THREADS alone leaves two spinning threads a run.
+    text = devices.deck(kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice", "nfet_01v8_lvt", "tt")
+    assert "\nset num_threads=1\n" in text

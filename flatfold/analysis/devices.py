@@ -125,7 +125,8 @@ def deck(lib: Path, device: str, section: str) -> str:
             lines.append(f"{x} {drains[mode]} g 0 0 {_instance(device, l)}")
             vectors += [f"@m.{x}.msky130_fd_pr__{device}[{q}]" for q in QUANTITIES]
     start, stop, step = VGS
-    lines += [".control", "save " + " ".join(vectors), "set wr_singlescale", "set wr_vecnames"]
+    lines += [".control", "set num_threads=1", "save " + " ".join(vectors), "set wr_singlescale",
+              "set wr_vecnames"]
     for t in TEMPS:
         lines += [f"option temp={t:g}", f"dc Vg {sign * start:g} {sign * stop:g} {sign * step:g}",
                   f"wrdata t{_tag(t)}.txt " + " ".join(vectors)]
