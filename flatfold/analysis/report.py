@@ -106,7 +106,8 @@ def render(r: dict, run: str) -> str:
          "", "# flat-fold OTA: hand analysis", "",
          f"Run: `make analysis` at {run}, ngspice in batch, one thread a run, on the sections tt ss ff sf fs "
          "of the kit's combined model library at -40, 27 and 125 C.", "",
-         "We size the gain-boosted folded-cascode OTA by hand, at the worst point of every corner. Every device "
+         "The code behind this note sizes the gain-boosted folded-cascode OTA from first-order equations, at "
+         "the worst point of every corner. Every device "
          "figure below is read off ngspice sweeps of single devices in the kit's models. Headroom is judged at "
          "1.14 V. The design numbers that the later benches check are the ones in the tables.", ""]
 

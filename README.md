@@ -15,10 +15,10 @@ sign-off command `signoff` judges DRC, LVS, extraction and the specification.
 
 `make extract` writes the extracted netlists that signoff simulates (build/extracted). `make analysis` sweeps
 single devices of the kit's models in ngspice over the five model sections and three temperatures, sizes the
-OTA by hand at the worst point of every corner and writes doc/hand-analysis.md. `make test` runs it and fails
-when the committed document differs from what the tree writes, apart from its run line. `make check-layout`
-runs the project's own layout checks on the GDS of every case and of its composite, one line a cell and check,
-and exits 1 on any FAIL. `make test` runs them first. `.ci/run` installs the Python packages, runs `make test`
+OTA from first-order equations at the worst point of every corner and writes doc/hand-analysis.md. `make test`
+runs it and fails when the committed document differs from what the tree writes, apart from its run line.
+`make check-layout` runs the project's own layout checks on the GDS of every case and of its composite, one
+line a cell and check, and exits 1 on any FAIL. `make test` runs them first. `.ci/run` installs the Python packages, runs `make test`
 and prints the open items.
 
 The layout checks see what DRC, LVS and extraction cannot.
