@@ -4,6 +4,8 @@ import itertools
 import math
 from dataclasses import dataclass, field, replace
 
+import numpy as np
+
 from .devices import TEMPS, DeviceError, Op
 from .equations import AnalysisError, hold_noise, ktc, positive, quantization_noise, settling
 from .sections import SECTIONS
@@ -435,6 +437,14 @@ def vincm(rows: dict) -> dict:
             "narrowest": width, "narrow_point": narrow_point}
 
 
+def replica_vincm(rows: dict, window: dict) -> dict:
+    """VINCM at each point: the fixed value, or half the narrowest window below the top of each point's window,
+    where a replica of the tail at its Vsd margin and of the pair at its Vsg puts it."""
+    if window["fixed"]:
+        return {p: window["value"] for p in rows}
+    return {p: high - window["narrowest"] / 2 for p, (low, high, _) in rows.items()}
+
+
 def tail_spread(curves: dict, devs: dict, rows: dict, v_incm: dict) -> dict:
     """Tail current over its reference at each point: a plain diode mirror against a replica at equal Vsd."""
     tail = devs["M_tail"]
@@ -446,8 +456,9 @@ def tail_spread(curves: dict, devs: dict, rows: dict, v_incm: dict) -> dict:
         diode = curves[(tail.device, tail.l, p[0], p[1], "diode")].at_current(j)
         i150 = curves[(tail.device, tail.l, p[0], p[1], "vds150")].at_vgs(diode.vgs).id
         i300 = curves[(tail.device, tail.l, p[0], p[1], "vds300")].at_vgs(diode.vgs).id
-        x = min(max((vsd - 0.15) / 0.15, 0.0), 1.0)
-        out[p] = (i150 + x * (i300 - i150)) / j
+        # the diode itself is the point at Vsd = Vsg
+        vds, ids = zip(*sorted([(0.15, i150), (0.3, i300), (diode.vgs, j)]))
+        out[p] = float(np.interp(vsd, vds, ids)) / j
     return out
 
 

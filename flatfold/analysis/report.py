@@ -37,7 +37,7 @@ def evaluate(k: kitmod.Kit, curves: dict) -> dict:
     bal = design.balance(curves, devs, avt, design.REPLICA)
     rows = design.window_of(curves, devs, bal["v_fold"])
     vin = design.vincm(rows)
-    v_incm = {p: (vin["value"] if vin["fixed"] else (r[0] + r[1]) / 2) for p, r in rows.items()}
+    v_incm = design.replica_vincm(rows, vin)
 
     settle = {p: design.settle_at(curves, devs, p, s.cs)[0] for p in POINTS}
     pole = {p: design.poles(curves, devs, p, s.cs) for p in POINTS}
@@ -260,8 +260,11 @@ def render(r: dict, run: str) -> str:
     else:
         L += [f"The window common to every point runs from {vin['low']:.3f} V (at {_pt(vin['low_point'])}) to "
               f"{vin['high']:.3f} V (at {_pt(vin['high_point'])}), so no fixed VINCM fits with 50 mV to spare. "
-              f"The OTA makes VINCM from a replica of its tail and pair, which puts it mid-window at each point. "
-              f"The narrowest window is {_mv(vin['narrowest'])} mV at {_pt(vin['narrow_point'])}.", ""]
+              f"The OTA makes VINCM from a replica of its tail and pair. The replica holds VINCM half the "
+              f"narrowest window, {_mv(vin['narrowest'] / 2)} mV, below the top of the window at each point, so it "
+              f"keeps at least that much to either edge. The narrowest window is at {_pt(vin['narrow_point'])}, "
+              f"and VINCM runs from {min(r['v_incm'].values()):.3f} to {max(r['v_incm'].values()):.3f} V over the "
+              "points.", ""]
 
     # TAIL
     spread = r["tail"]
