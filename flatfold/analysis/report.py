@@ -52,16 +52,20 @@ def evaluate(k: kitmod.Kit, curves: dict) -> dict:
     loads = {"Ap": devs["M_casc_p"].op(curves, narrow).cgg * devs["M_casc_p"].w,
              "An": devs["M_casc_n"].op(curves, narrow).cgg * devs["M_casc_n"].w}
     alloc = design.allocation(curves, s, {"Ap": w_booster, "An": w_booster}, loads)
-    boosters = {n: design.booster(curves, loads[n], w_booster, k) for n, k in (("Ap", 2), ("An", 1))}
+    boosters = {n: design.booster(curves, loads[n], w_booster, b) for n, b in (("Ap", 2), ("An", 1))}
     load_j = design.load_density(curves, devs, bal["v_source"], bal["v_fold"])
     if load_j is None:
         raise equations.AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
+    support = design.support(s, boosters, load_j)
+    for d in [*devs.values(), *support]:
+        f = design.fingered(d)
+        k.check_size(d.device, f.finger, d.l)
     return {"curves": curves, "labels": labels, "header": said, "avt": avt, "sizing": s, "balance": bal, "window": rows, "vincm": vin,
             "v_incm": v_incm, "tail": design.tail_spread(curves, devs, rows, v_incm),
             "boosters": design.booster_ranges(curves, devs, bal["v_source"], bal["v_fold"]),
             "settle": settle, "poles": pole, "noise": noise, "gain": gains, "narrow": narrow,
             "w_booster": w_booster, "loads": loads, "allocation": alloc, "booster": boosters,
-            "load_j": load_j, "support": design.support(s, boosters, load_j),
+            "load_j": load_j, "support": support,
             "window10": equations.window(pn["ugf"], pn["beta"], w_booster, pn["fold"])}
 
 
