@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-import json
 import os
 import re
 import subprocess
@@ -40,10 +39,6 @@ class Op:
     cgg: float        # F/um
     cdd: float        # F/um, intrinsic plus junction
 
-    def scaled(self, w: float) -> dict:
-        return {"id": self.id * w, "gm": self.gm_id * self.id * w, "gds": self.gm_id * self.id * w / self.gm_gds,
-                "cgg": self.cgg * w, "cdd": self.cdd * w}
-
 
 @dataclass
 class Curve:
@@ -76,17 +71,6 @@ class Curve:
         x = np.log(ids)
         v = float(np.interp(np.log(id_per_um), x, self.vgs[s]))
         return self.at_vgs(v)
-
-    def at_gm_id(self, gm_id: float) -> Op:
-        """The strongest inversion that still reaches gm/Id (gm/Id falls with Vgs above weak inversion)."""
-        s = self._rising()
-        g = self.data["gm"][s] / self.data["id"][s]
-        top = int(np.argmax(g))
-        g, v = g[top:], self.vgs[s][top:]
-        if not g[-1] <= gm_id <= g[0]:
-            raise DeviceError(f"{self.device} L {self.l} at {self.section} {self.temp:g} C: gm/Id {gm_id:g} "
-                              f"is outside {g[-1]:.3g} to {g[0]:.3g}")
-        return self.at_vgs(float(np.interp(gm_id, g[::-1], v[::-1])))
 
     def at_vgs(self, vgs: float) -> Op:
         d = {k: float(np.interp(vgs, self.vgs, a)) for k, a in self.data.items()}
@@ -208,18 +192,3 @@ def sweep(k: kitmod.Kit, out: Path, jobs: int | None = None) -> dict:
         found = pool.map(lambda r: _run_one(lib, r[0], r[1], out / f"{r[0]}_{r[1]}"), runs)
         return {(c.device, c.l, c.section, c.temp, c.mode): c for cs in found for c in cs}
 
-
-def save(curves: dict, path: Path) -> None:
-    rows = [{"device": c.device, "l": c.l, "section": c.section, "temp": c.temp, "mode": c.mode,
-             "vgs": c.vgs.tolist(), "data": {k: v.tolist() for k, v in c.data.items()}}
-            for c in curves.values()]
-    path.write_text(json.dumps(rows))
-
-
-def restore(path: Path) -> dict:
-    curves = {}
-    for r in json.loads(path.read_text()):
-        c = Curve(r["device"], r["l"], r["section"], r["temp"], r["mode"], np.array(r["vgs"]),
-                  {k: np.array(v) for k, v in r["data"].items()})
-        curves[(c.device, c.l, c.section, c.temp, c.mode)] = c
-    return curves
