@@ -249,3 +249,15 @@ def test_sweep_deck_runs_one_thread():
     # ngspice sets its own OpenMP thread count, so OMP_NUM_THREADS alone leaves two spinning threads a run.
     text = devices.deck(kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice", "nfet_01v8_lvt", "tt")
     assert "\nset num_threads=1\n" in text
+
+
+def test_header_read_from_the_library():
+    said = sections.header(kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice")
+    assert said["sf"] == ("slow", "fast") and said["ss"] == ("slow", "slow") and said["tt"] == ("typical",) * 2
+
+
+def test_header_without_any_section_fails(tmp_path):
+    lib = tmp_path / "sky130.lib.spice"
+    lib.write_text("* a model library whose header names no section\n")
+    with pytest.raises(SectionError, match="no section"):
+        sections.header(lib)

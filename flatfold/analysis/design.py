@@ -175,7 +175,7 @@ def settle_at(curves: dict, devs: dict, point: tuple, cs: float):
 
 
 def stack_needs(curves: dict, devs: dict) -> dict:
-    return {n: need(curves, devs[n]) for n in ("M_src", "M_casc_p", "M_casc_n", "M_sink", "M_tail")}
+    return {n: need(curves, devs[n]) for n in ("M_src", "M_casc_p", "M_casc_n", "M_sink")}
 
 
 def cm_sigma(devs: dict, avt: dict, replica: float) -> float:
@@ -195,7 +195,7 @@ def balance(curves: dict, devs: dict, avt: dict, replica: float) -> dict:
     # Both stacks lose e: the top at the high output, the bottom at the low one.
     up = Stack("PMOS top stack at the high output", n["M_src"], n["M_casc_p"], VDD - v - SWING - e)
     down = Stack("NMOS bottom stack at the low output", n["M_sink"], n["M_casc_n"], v - SWING - e)
-    return {"vcm": v, "sigma": sigma, "cm_error": e, "top": up, "bottom": down, "needs": n,
+    return {"vcm": v, "sigma": sigma, "cm_error": e, "top": up, "bottom": down,
             "v_source": VDD - up.inner, "v_fold": down.inner}
 
 
@@ -313,6 +313,8 @@ def size(curves: dict, avt: dict) -> Sizing:
         if abs(i - ip) < 1e-9:
             break
         ip = i
+    else:
+        raise AnalysisError(f"the pair current still moved after four passes, last to {ip * 1e6:.0f} uA")
     devs = core(ip, BRANCH * ip, j)
     b = balance(curves, devs, avt, REPLICA)
     devs["M_tail"] = replace(devs["M_tail"], density=search_tail(curves, devs, b["v_fold"]))
@@ -395,7 +397,7 @@ REFERENCE_BRANCH = 5e-6
 REPLICA_RATIO = 20.0  # core currents over their replica or reference branches
 
 
-def allocation(curves: dict, s: Sizing, w_booster: dict, loads: dict) -> dict:
+def allocation(curves: dict, s: Sizing, boosters: dict) -> dict:
     """Current from VDD plus IREF at the worst point: replica-biased core, plain-mirrored boosters."""
     drift = {}
     for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
@@ -403,8 +405,7 @@ def allocation(curves: dict, s: Sizing, w_booster: dict, loads: dict) -> dict:
             drift[p] = max(drift.get(p, 0), r)
     rows = [("core", "input pair tail", 2 * s.ip, False),
             ("core", "PMOS sources", 2 * s.ib, False)]
-    for name, branches in (("Ap", 2), ("An", 1)):
-        b = booster(curves, loads[name], w_booster[name], branches)
+    for name, b in boosters.items():
         rows += [(name, "output stages, two", 2 * b.output, True), (name, "first stages, two", 2 * b.first, True)]
     rows += [("bias", "tail replica", 2 * s.ip / REPLICA_RATIO, False),
              ("bias", "sink reference", (s.ip + s.ib) / REPLICA_RATIO, False),

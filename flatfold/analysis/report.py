@@ -51,8 +51,8 @@ def evaluate(k: kitmod.Kit, curves: dict) -> dict:
     w_booster = math.sqrt(pn["beta"] * pn["ugf"] * pn["fold"])
     loads = {"Ap": devs["M_casc_p"].op(curves, narrow).cgg * devs["M_casc_p"].w,
              "An": devs["M_casc_n"].op(curves, narrow).cgg * devs["M_casc_n"].w}
-    alloc = design.allocation(curves, s, {"Ap": w_booster, "An": w_booster}, loads)
     boosters = {n: design.booster(curves, loads[n], w_booster, b) for n, b in (("Ap", 2), ("An", 1))}
+    alloc = design.allocation(curves, s, boosters)
     load_j = design.load_density(curves, devs, bal["v_source"], bal["v_fold"])
     if load_j is None:
         raise equations.AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
@@ -170,7 +170,10 @@ def render(r: dict, run: str) -> str:
         n, p = r["header"][x]
         L += [f"The library's header calls {x} {n} N and {p} P, and its parameter file says "
               f"{sections.name(r['labels'][x])}."]
-    L += [""] if wrong else []
+    silent = [x for x in sections.SECTIONS if x not in r["header"]]
+    if silent:
+        L += [f"The library's header does not describe {', '.join(silent)}."]
+    L += [""] if wrong or silent else []
 
     # DEVICES
     L += ["## Devices", "",

@@ -57,5 +57,9 @@ def header(lib: Path) -> dict:
     """What the library's own header says of each section: {'sf': ('slow', 'fast')} for N and P."""
     if not lib.is_file():
         raise SectionError(f"model library {lib} is missing")
-    found = re.findall(r"^\*\s*(\w+)\s+---\s+(\w+)\s+N/(\w+)\s+P\b", lib.read_text(), re.M | re.I)
-    return {s: (n.lower(), p.lower()) for s, n, p in found if s in SECTIONS}
+    # "Slow N/Fast P device", or "Typical N/P device" for both at once
+    found = re.findall(r"^\*\s*(\w+)\s+---\s+(\w+)\s+N/(?:(\w+)\s+)?P\b", lib.read_text(), re.M | re.I)
+    said = {s: (n.lower(), (p or n).lower()) for s, n, p in found if s in SECTIONS}
+    if not said:
+        raise SectionError(f"{lib}: no section described in the header")
+    return said
