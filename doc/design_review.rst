@@ -115,7 +115,7 @@ changes, B budgets) with the impact.
      - B, accuracy
      - Headroom table as code. Binding rows gain_fullscale and static_error. Two common modes, with VINCM
        inside the pair's window. Sections 1, 2 and 8.
-     - Headroom part handled: ``doc/hand-analysis.md`` (``make analysis`` at commit e8e43f4) judges each stack at 1.14 V over
+     - Headroom part handled: ``doc/hand-analysis.md`` (``make analysis`` at commit c616565) judges each stack at 1.14 V over
        every section and temperature at its end of the swing, with VCM 0.520 V. The PMOS top stack is worst
        at fs (slow N, fast P) and 125 C for both devices, 2 mV over Vdsat + 50 mV each. The NMOS bottom
        stack is worst at ss and 125 C, 1 mV over. ``tests/test_devices.py::test_top_stack_against_its_operating_point``
@@ -128,7 +128,7 @@ changes, B budgets) with the impact.
      - B, budget
      - The hand analysis derives its targets from the binding rows (about 125 MHz) and prints a current
        allocation, compared once with op.i_total_ua. Section 8.
-     - Targets handled: the hand analysis (``make analysis`` at commit e8e43f4) derives the ugf from the settling row at the
+     - Targets handled: the hand analysis (``make analysis`` at commit c616565) derives the ugf from the settling row at the
        worst point and allocates 596 uA at fs (slow N, fast P) and 125 C, 4 uA inside the limit, with the
        boosters at 107 uA of it. Open: the comparison with op.i_total_ua comes with the op bench, issue 8.
    * - DR-13 Cs was sized to the kT/C floor alone.
@@ -137,7 +137,7 @@ changes, B budgets) with the impact.
      - Noise is the S/H's hold output noise over the closed-loop band plus 2kT/Cs. Cs comes from the total
        noise budget. beta is estimated from Cs and Cgg until sh_caps exists, then measured. Sections 2
        and 8.
-     - Cs handled in the hand analysis (``make analysis`` at commit e8e43f4): 1 pF a side, where the noise floor alone allows
+     - Cs handled in the hand analysis (``make analysis`` at commit c616565): 1 pF a side, where the noise floor alone allows
        0.31 pF. The estimated hold noise is 209 uV at ff and 125 C, over the 140 uV stretch goal, because
        the weak-inversion sources and sinks add five times the pair's own noise. Open: issue 12, the noise
        bench. Stands as ``flatfold:stretch:noise``.
@@ -200,7 +200,7 @@ changes, B budgets) with the impact.
      - O, wrong operating point
      - Binding row output_cm_mismatch, locked, over 30 samples at tt. The headroom table takes the 3-sigma
        term. Replica and CMC device are sized together. Sections 2, 7 and 8.
-     - Headroom term handled: the hand analysis (``make analysis`` at commit e8e43f4) takes 20 mV plus 3 sigma of a replica of
+     - Headroom term handled: the hand analysis (``make analysis`` at commit c616565) takes 20 mV plus 3 sigma of a replica of
        1/10 of the CMC-controlled sources' width, 24.7 mV, off both stacks. Open: issue 8, replica and CMC
        device. Issue 10, the op bench over the samples. Stands as ``ota:spec:output_cm_mismatch``.
    * - DR-22 The plan's CI budget was longer than the specification's.
@@ -224,7 +224,7 @@ changes, B budgets) with the impact.
      - O, speed
      - The hand analysis sizes at that point, with roughly twice the pair current, and counts the wide
        devices' capacitance in the output load and the cascode pole. Section 8.
-     - handled in the hand analysis (``make analysis`` at commit e8e43f4): the pair takes 105 uA a side, 210 um / 0.35 um, from its
+     - handled in the hand analysis (``make analysis`` at commit c616565): the pair takes 105 uA a side, 210 um / 0.35 um, from its
        lowest gm/Id over the points (11.1 at fs and 125 C), and the output, folding-node and source-node
        capacitances of the sized devices enter the ugf and the poles. Open: the ac bench on the OTA, issue 8.
    * - DR-25 The input common-mode window and the tail current move with the corner.
@@ -236,7 +236,7 @@ changes, B budgets) with the impact.
      - Window part handled: with the body on the source and the folding nodes at 0.125 V, the window common
        to every point is empty (0.284 V at fs and 125 C above 0.261 V at sf and -40 C), so the OTA makes VINCM
        from a replica of its tail and pair. A plain mirror would give the tail 0.82 to 1.00 of its
-       reference (hand analysis, ``make analysis`` at commit e8e43f4). Open: issue 8, the replica tail bias.
+       reference (hand analysis, ``make analysis`` at commit c616565). Open: issue 8, the replica tail bias.
    * - DR-26 Capacitance-only extraction hides the pair's systematic offset.
      - With parasitics "c" pair_offset_sys read 4.7e-8 uV, because the extracted netlist held no wire or
        contact resistance. With "rc" the first pairs read 743 to 799 uV over the corner and temperature
@@ -314,7 +314,7 @@ changes, B budgets) with the impact.
      - With every stack device 50 mV over Vdsat at 1.14 V, the PMOS and NMOS cascodes run below 0.3 uA/um,
        and their gate capacitance puts the folding pole at 293 to 533 MHz and the source-node pole at 334 to
        592 MHz, against an open-loop ugf of 123 to 188 MHz. The estimated phase margin before the boosters'
-       doublets is 46 deg at ss and 125 C and no more than 54 deg at any point (hand analysis, ``make analysis`` at commit e8e43f4).
+       doublets is 46 deg at ss and 125 C and no more than 54 deg at any point (hand analysis, ``make analysis`` at commit c616565).
      - O, phase_margin row
      - None yet. The stack densities were already chosen for the highest lower pole. What remains is to trade
        settling against phase: the ac and loopgain benches on the schematic (issue 8) measure the real poles,
@@ -323,7 +323,7 @@ changes, B budgets) with the impact.
    * - DR-35 The first sizing keeps almost no margin at the hot points.
      - At 125 C both stacks keep 1 to 2 mV over Vdsat + 50 mV, the current is 4 uA inside 600 uA, and settling
        takes 17.9 of its 18 ns at fs and 125 C. Any extra capacitance or mirror error on the schematic takes
-       a row out (hand analysis, ``make analysis`` at commit e8e43f4).
+       a row out (hand analysis, ``make analysis`` at commit c616565).
      - B, every binding row at 1.14 V
      - None yet. The schematic benches of issue 8 measure what the hand analysis estimates, and the sizing is
        repeated from their figures.
