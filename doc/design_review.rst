@@ -250,8 +250,9 @@ changes, B budgets) with the impact.
        its own path in parallel with the dummy's diffusion terminal, where an inner finger saw about 225
        ohm. A single ABBA row read 754 uV.
      - O, wrong figure
-     - The dummies stand on diffusions of their own, 0.27 um from the units, with their gate, source and
-       drain on S as before. Implants and threshold layers are filled across the gaps.
+     - The dummies stand on diffusions of their own, at the device's own diffusion spacing from the units
+       (DR-47), with their gate, source and drain on S as before. Implants and threshold layers are filled
+       across the gaps.
      - handled: ``tests/test_pair.py::test_dummies_stand_on_their_own_diffusion``; the pair bench as in
        DR-28.
    * - DR-28 In one row of ABBA only A's fingers sit on an unshared source column.
@@ -328,3 +329,48 @@ changes, B budgets) with the impact.
      - None yet. The schematic benches of issue 8 measure what the hand analysis estimates, and the sizing is
        repeated from their figures.
      - open: issue 8, ac and op benches on the schematic over corners.
+   * - DR-45 nfet pairs fail met1.2 at every L but 0.15 um.
+     - nfet_01v8_lvt 47.2 um / 0.995 um, ABAB in two rows (rd_06 of the random draw): at each row end the
+       gate tap's met1 patch stood 0.125 um from the outer dummy column's met1. Every nfet cell of the draw
+       failed so, and pair_n_abab with L changed to 0.5 um too. At L 0.15 um Magic interleaves the gate
+       contacts, which moves the gate strap away from the diffusion, so the earlier cases passed.
+     - B, blocks sign-off
+     - The row placer moved from the pair into ``flatfold/place.py``, which the mirror and cascode will
+       call. A column's met1 now ends met1.2 short of any gate tap above or below it, at every L.
+     - handled: the random draw's nfet cases pair_n_bin_edge (L 0.99 um), pair_n_across (0.72 um),
+       pair_n_long (3.99 um), pair_n_rows3 (1.14 um) and the thick-oxide cases below, each with its
+       composite, in ``signoff run -v signoff/primitives.toml`` (drc).
+   * - DR-46 nfet pairs with straps across the fingers fail licon.9 with psdm.5a.
+     - nfet_01v8_lvt 39.48 um / 0.72 um, BABA in two rows (rd_08): a poly contact stood less than
+       0.235 um from the ptap ring's p+ diffusion, whose implant reaches 0.125 um inside the tap.
+     - B, blocks sign-off
+     - Around a ptap ring the placer keeps the poly contacts licon.9 from the ring's implant, which puts
+       them 0.235 um from the tap.
+     - handled: pair_n_across, pair_n_rows3, pair_n_bin_edge and pair_nvt_across with their composites in
+       ``signoff run -v signoff/primitives.toml`` (drc).
+   * - DR-47 nfet_03v3_nvt diffusions are spaced by the 1.8 V rule.
+     - Every thick-oxide cell of the draw (rd_03, rd_04, rd_05, rd_10) failed diff/tap.15a: separate
+       diffusions stood 0.27 um apart, where thick oxide needs 0.3 um.
+     - B, blocks sign-off
+     - The placer takes the spacing between separate diffusions, and from a diffusion to the ring's tap,
+       from the drawing rules of Magic's generator for the device (sky130A.tcl under ``$PDK_ROOT``): 0.30
+       and 0.38 um for nfet_03v3_nvt, 0.28 um for the thin-oxide devices. No number is typed in for all.
+     - handled: ``tests/test_kit.py::test_spacing_of_each_oxide_from_the_generator`` and
+       ``::test_garbled_generator_fails``. pair_nvt_abba, pair_nvt_across, pair_nvt_narrow and
+       pair_nvt_rows3 with their composites in ``signoff run -v signoff/primitives.toml`` (drc, lvs, pex).
+   * - DR-48 Sizes on the 0.005 um grid are drawn rounded to 0.01 um.
+     - Magic's generator grows each gate and diffusion from its centre by half the size on the 0.005 um
+       grid, so L 0.425 um is drawn 0.43 um (rd_01) and W/nf 0.425 um 0.43 um (rd_05), 1.2% off, and LVS
+       fails. L 0.995 and 3.995 um and W/nf 0.695 um are drawn 1.0, 4.0 and 0.70 um, in the next model
+       bin, so LVS passes while the layout simulates another model than its netlist names.
+     - B, wrong model
+     - Validation accepts a W/nf and an L only where the generator draws them exactly, in steps of
+       0.01 um, and the bins are judged on that size. A refused size names the nearest sizes drawn exactly
+       and says when the drawn one lies in another bin. Eight of the draw's nine specs are refused so. The
+       test cases take the nearest drawn size of each, and three of the draw's specs stand as garbled cases.
+     - handled: ``tests/test_kit.py::test_size_not_drawn_exactly_refused``, ``::test_drawn_size`` and
+       ``::test_nearest_drawn_sizes_accepted``. ``tests/test_drawn.py::test_magic_draws_a_size_as_the_kit_predicts``
+       draws 0.425 um with Magic. ``tests/test_drawn.py::test_drawn_devices_match_spec_and_netlist``
+       reads every finger of every good case back from its GDS against the spec and the netlist.
+       ``tests/test_spec.py::test_random_draw_judged_on_the_drawn_size`` and the garbled cases
+       l_off_drawn_step, wf_off_drawn_step and l_drawn_across_bin.

@@ -42,9 +42,12 @@ RULES = {
     "tap.enc_licon": 0.06,       # licon.5c (on tap, across the ring)
     "li.enc_licon": 0.08,        # li.5, one of two adjacent sides
     "implant.enc_tap": 0.125,    # nsdm.10b / psdm.10b
+    "licon.space_psdm": 0.11,    # licon.9, a poly contact to p+ implant
     "nwell.enc_ntap": 0.18,      # nwell.5
-    "difftap.space": 0.27,       # difftap.3
 }
+
+# Drawing rules of Magic's generator that the placer takes for each device (sky130A.tcl under $PDK_ROOT).
+GENERATOR_RULES = ("diff_spacing", "diff_tap_space")
 
 
 class KitError(ValueError):
@@ -73,6 +76,7 @@ class Kit:
     bins: dict = field(default_factory=dict)      # device -> [Bin]
     layers: dict = field(default_factory=dict)    # "met1.drawing" -> (layer, datatype)
     dc_density: dict = field(default_factory=dict)  # "met1" -> mA/um (or mA per cut for vias)
+    generator: dict = field(default_factory=dict)   # device -> {rule: um} of Magic's generator
 
     def layer(self, name: str) -> tuple[int, int]:
         if name not in self.layers:
@@ -104,6 +108,43 @@ class Kit:
     def on_grid(self, value: float) -> bool:
         n = value / self.grid
         return abs(n - round(n)) < 1e-6
+
+    def drawn(self, size: float) -> float:
+        """The size that Magic's generator draws for a gate length or finger width on the grid."""
+        # The generator grows each gate and diffusion from its centre by half the size, snapped to the grid
+        # with halves rounded up, so it draws twice the grid step and 0.425 um comes out as 0.43 um.
+        g = round(self.grid * 1000)
+        n = round(size * 1000)
+        return (n + g) // (2 * g) * 2 * g / 1000
+
+    def check_drawn(self, device: str, w_finger: float, l: float) -> Bin:
+        """The model bin of one finger; KitError outside the bins or where Magic draws another size."""
+        found = self.check_size(device, w_finger, l)
+        step = 2 * self.grid
+        for what, v in (("l", l), ("w per finger", w_finger)):
+            d = self.drawn(v)
+            if abs(d - v) < 1e-9:
+                continue
+            size = (lambda x: (w_finger, x)) if what == "l" else (lambda x: (x, l))
+            near = [f"{x:g}" for x in sorted({d, d - step if d > v else d + step}) if self._bin(device, *size(x))]
+            there = self._bin(device, *size(d))
+            moved = ", outside the model bins" if there is None else (
+                f", in another model bin than {v:g} um" if there != found else "")
+            raise KitError(f"{what} = {v:g} um is drawn {d:g} um by Magic's generator{moved}: it draws sizes in "
+                           f"steps of {step:g} um, and the nearest sizes drawn exactly are {' and '.join(near)} um")
+        return found
+
+    def _bin(self, device: str, w_finger: float, l: float) -> Bin | None:
+        return next((b for b in self.bins.get(device, ()) if b.holds(w_finger, l)), None)
+
+    def diff_space(self, device: str) -> float:
+        """um between separate diffusions of the device, for its own oxide."""
+        return self.generator[device]["diff_spacing"]
+
+    def tap_space(self, device: str) -> float:
+        """um from the device's diffusion to a tap."""
+        rules = self.generator[device]
+        return rules.get("diff_tap_space", rules["diff_spacing"])
 
 
 def pdk_root() -> Path:
@@ -187,6 +228,32 @@ def _parse_tlef(path: Path) -> tuple[float, dict]:
     return float(g.group(1)), dens
 
 
+def _parse_generator(path: Path) -> dict:
+    """Each device's drawing rules in Magic's generator: the kit's ruleset with the device's own values over it."""
+    if not path.is_file():
+        raise KitError(f"Magic's device generator {path} is missing")
+    text = path.read_text()
+    base = {k: float(v) for k, v in re.findall(r"^\s*dict set ruleset\s+(\w+)\s+%s" % _NUM, text, re.M)}
+    if "diff_spacing" not in base:
+        raise KitError(f"{path}: no diff_spacing in the generator's ruleset")
+    rules = {}
+    for dev in DEVICES:
+        m = re.search(r"^proc sky130::sky130_fd_pr__%s_draw \{parameters\} \{\s*set newdict \[dict create(.*?)\]"
+                      % re.escape(dev), text, re.M | re.S)
+        if not m:
+            raise KitError(f"{path}: no drawing procedure for sky130_fd_pr__{dev}")
+        words = m.group(1).replace("\\\n", " ").split()
+        own = dict(zip(words[::2], words[1::2]))
+        rules[dev] = dict(base)
+        for k in GENERATOR_RULES:
+            if k in own:
+                try:
+                    rules[dev][k] = float(own[k])
+                except ValueError:
+                    raise KitError(f"{path}: {k} of sky130_fd_pr__{dev} is {own[k]!r}, not a number") from None
+    return rules
+
+
 @lru_cache(maxsize=None)
 def load(name: str = "sky130") -> Kit:
     if name not in KITS:
@@ -209,4 +276,5 @@ def load(name: str = "sky130") -> Kit:
             raise KitError(f"no model of sky130_fd_pr__{dev} in the files of {lib}")
     grid, dens = _parse_tlef(root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
     layers = _parse_lyp(root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
-    return Kit(name=name, root=root, grid=grid, bins=bins, layers=layers, dc_density=dens)
+    generator = _parse_generator(root / "libs.tech" / "magic" / "sky130A.tcl")
+    return Kit(name=name, root=root, grid=grid, bins=bins, layers=layers, dc_density=dens, generator=generator)

@@ -23,7 +23,24 @@ GARBLED = {
     "missing_net": ("nets", "da, db, ga, gb, s, body"),
     "syntax": ("syntax", "line 2"),
     "unknown_field": ("Pair", "width"),
+    "l_off_drawn_step": ("l", "nearest sizes drawn exactly are 0.42 and 0.43 um"),
+    "wf_off_drawn_step": ("w", "nearest sizes drawn exactly are 0.42 and 0.43 um"),
+    "l_drawn_across_bin": ("l", "in another model bin than 0.995 um"),
 }
+
+# The second review's random draw as drawn: (case, device, w, l, fingers, pattern, rows, dummies, ring, body),
+# and the field that refuses it, None where it is drawn exactly.
+DRAW = [
+    ("rd_01", "pfet_01v8_lvt", 71.64, 0.425, 12, "ABBA", 3, 1, "ntap", "VDD", "l"),
+    ("rd_03", "nfet_03v3_nvt", 2.78, 0.645, 4, "ABBA", 1, 2, "ptap", "VSS", "l"),
+    ("rd_04", "nfet_03v3_nvt", 66.88, 0.66, 16, "ABBABAAB", 1, 3, "ptap", "VNB", None),
+    ("rd_05", "nfet_03v3_nvt", 3.4, 0.56, 8, "ABAB", 2, 2, "ptap", "VNB", "w"),
+    ("rd_06", "nfet_01v8_lvt", 47.2, 0.995, 8, "ABAB", 2, 3, "ptap", "VSS", "l"),
+    ("rd_08", "nfet_01v8_lvt", 39.48, 0.72, 8, "BABA", 2, 3, "ptap", "VNB", "w"),
+    ("rd_09", "nfet_01v8_lvt", 11.92, 3.995, 16, "ABBABAAB", 2, 2, "ptap", "VNB", "l"),
+    ("rd_10", "nfet_03v3_nvt", 16.68, 0.5, 24, "BAAB", 3, 2, "ptap", "VSS", "w"),
+    ("rd_11", "nfet_01v8_lvt", 60.06, 1.135, 12, "BAAB", 3, 2, "ptap", "VNB", "l"),
+]
 
 
 def test_every_garbled_case_is_listed():
@@ -90,3 +107,16 @@ def test_limits_just_past_refused(over, field):
 @pytest.mark.parametrize("over", [dict(dummies=4), dict(w=1.68), dict(current={"S": 0.099})])
 def test_limits_just_inside_accepted(over):
     _pair(**over).validate("inline")
+
+
+@pytest.mark.parametrize("case", DRAW, ids=[c[0] for c in DRAW])
+def test_random_draw_judged_on_the_drawn_size(case):
+    name, device, w, l, fingers, pattern, rows, dummies, ring, body, field = case
+    pair = _pair(name=name, device=device, w=w, l=l, fingers=fingers, pattern=pattern, rows=rows, dummies=dummies,
+                 ring=ring, nets={"da": "DA", "db": "DB", "ga": "GA", "gb": "GB", "s": "S", "body": body})
+    if field is None:
+        pair.validate("inline")
+        return
+    with pytest.raises(spec.SpecError) as e:
+        pair.validate("inline")
+    assert e.value.field == field and "by Magic's generator" in str(e.value)

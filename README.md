@@ -54,8 +54,10 @@ For a cell named NAME, `flatfold build` writes
 | build/gds/NAME_abut.gds        | twelve junctions of the cell and one copy |
 | build/netlist/NAME_abut.spice  | netlist of the abutment composite         |
 
-A refused spec exits with 2 and names the file, the field and the allowed range. A missing `$PDK_ROOT` exits
-with 1 and a message that starts `flatfold: kit:`. Neither writes anything.
+A refused spec exits with 2 and names the file, the field and the allowed range. Each finger's W/nf and L must
+lie in a model bin of the kit and be a size that Magic's generator draws exactly: it draws in steps of 0.01 um,
+so 0.425 um is refused with the nearest sizes it draws, 0.42 and 0.43 um. A missing `$PDK_ROOT` exits with 1
+and a message that starts `flatfold: kit:`. Neither writes anything.
 
 `make` installs the Python packages itself (`pip install -e .`, again whenever `pyproject.toml` changes),
 and that puts `flatfold` on the PATH. Without make, run `python3 -m pip install -e .` once.
@@ -70,8 +72,9 @@ and that puts `flatfold` on the PATH. Without make, run `python3 -m pip install 
 
 ## Layout
 
-    flatfold/          kit.py (model bins, grid, layers from $PDK_ROOT), magic.py (device generators in
-                       batch), device.py, route.py, composite.py, spec.py, area.py, primitives/ (the
+    flatfold/          kit.py (model bins, grid, layers and the generator's spacings from $PDK_ROOT), magic.py
+                       (device generators in batch), device.py, place.py (rows of fingers with their dummies,
+                       straps, trunks and ring), route.py, composite.py, spec.py, area.py, primitives/ (the
                        registry of spec calls, and pair.py), checks/ (centroid and ring checks on the GDS),
                        analysis/ (device sweeps, the reference's equations, headroom, current, noise and
                        the first sizing of the OTA)
