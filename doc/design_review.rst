@@ -286,7 +286,7 @@ changes, B budgets) with the impact.
        drains take met2 straps across the diffusion, met3 trunks join the rows over the array, and only
        the ring stands beside the devices, at the rules' spacing for each layer.
      - handled: ``tests/test_pair.py::test_lean_pair_area_against_the_kit_device`` holds pair_p_lean
-       within 1.25 times the kit device; ``doc/area.md`` gives 70.43 against 58.02 um2.
+       within 1.25 times the kit device; ``doc/area.md`` gives 70.78 against 58.02 um2.
    * - DR-31 spec.py and the pair module imported each other.
      - Every new primitive would have to be named in two places, through a cycle.
      - B, upkeep
