@@ -90,9 +90,9 @@ class Kit:
         """The model bin that holds one finger of (w_finger, l); KitError naming the allowed range."""
         if device not in self.bins:
             raise KitError(f"device {device!r} is not one of {', '.join(DEVICES)}")
-        for b in self.bins[device]:
-            if b.holds(w_finger, l):
-                return b
+        found = self._bin(device, w_finger, l)
+        if found:
+            return found
         bins = self.bins[device]
         lo_l = min(b.lmin for b in bins)
         hi_l = max(b.lmax for b in bins)
@@ -112,7 +112,7 @@ class Kit:
     def drawn(self, size: float) -> float:
         """The size that Magic's generator draws for a gate length or finger width on the grid."""
         # The generator grows each gate and diffusion from its centre by half the size, snapped to the grid
-        # with halves rounded up, so it draws twice the grid step and 0.425 um comes out as 0.43 um.
+        # with halves rounded up, so every size comes out on twice the grid step: 0.425 um as 0.43 um.
         g = round(self.grid * 1000)
         n = round(size * 1000)
         return (n + g) // (2 * g) * 2 * g / 1000
@@ -125,9 +125,12 @@ class Kit:
             d = self.drawn(v)
             if abs(d - v) < 1e-9:
                 continue
-            size = (lambda x: (w_finger, x)) if what == "l" else (lambda x: (x, l))
-            near = [f"{x:g}" for x in sorted({d, d - step if d > v else d + step}) if self._bin(device, *size(x))]
-            there = self._bin(device, *size(d))
+
+            def bin_at(x: float) -> Bin | None:
+                return self._bin(device, w_finger, x) if what == "l" else self._bin(device, x, l)
+
+            near = [f"{x:g}" for x in sorted({d, d - step if d > v else d + step}) if bin_at(x)]
+            there = bin_at(d)
             moved = ", outside the model bins" if there is None else (
                 f", in another model bin than {v:g} um" if there != found else "")
             raise KitError(f"{what} = {v:g} um is drawn {d:g} um by Magic's generator{moved}: it draws sizes in "
