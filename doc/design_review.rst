@@ -309,7 +309,8 @@ changes, B budgets) with the impact.
        area a side, and with it six times the pair's Cgg on the input, which lowers beta and the loop's
        unity-gain frequency. The hand analysis (issue 9) trades the pair's size against beta. Its first
        sizing, 210 um / 0.35 um a side, gives 1.80 mV sigma by the kit's coefficient, not yet drawn.
-     - open: ``flatfold:stretch:pair_offset_sigma`` in ``signoff/pending`` prints the figure.
+     - open: ``flatfold:stretch:pair_offset_sigma`` in ``signoff/pending`` prints the figure, 5.13 mV in
+       ``.ci/run`` at commit 51b6f4c, after the diffusions moved from 0.27 to 0.28 um apart (DR-47).
        ``tests/test_pair_mc.py`` compares it with the kit's mismatch coefficient.
    * - DR-34 The nondominant poles of the first sizing sit three times above the ugf.
      - With every stack device 50 mV over Vdsat at 1.14 V, the PMOS and NMOS cascodes run below 0.3 uA/um,

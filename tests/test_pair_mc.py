@@ -10,9 +10,9 @@ from flatfold import kit, spec
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "good" / "pair_p_ota.py"
 
-# Figure of the row pair_offset_sigma from `signoff run -v signoff/primitives.toml` in .ci/run at commit 2c3dfff:
+# Figure of the row pair_offset_sigma from `signoff run -v signoff/primitives.toml` in .ci/run at commit 51b6f4c:
 # extracted pair_p_ota at tt, sigma of 60 samples.
-SIGNOFF_SIGMA_MV = 4.914
+SIGNOFF_SIGMA_MV = 5.130
 
 
 def run(tmp_path: Path, plants: dict) -> dict:
@@ -53,6 +53,6 @@ def test_sigma_against_pelgrom():
     assert sigma_vth_mv == pytest.approx(5.82, rel=0.01)
 
     # Against the signoff figure
-    # The offset reads 16% under the threshold difference at this bias. Sixty samples fix a sigma to about 9%,
+    # The offset reads 12% under the threshold difference at this bias. Sixty samples fix a sigma to about 9%,
     # and 25% still catches a factor of 2.
     assert SIGNOFF_SIGMA_MV == pytest.approx(sigma_vth_mv, rel=0.25)
