@@ -326,8 +326,8 @@ class Row:
                 hi = m2["da"].top + BAND_INSET
             if not across and role == "db":
                 lo = m2["db"].bottom - BAND_INSET
-            # Where the gate pads sit close above or below the diffusion (L of 0.26 um and over, where Magic
-            # does not interleave them), the column ends within met1.2 of the gate tap over it.
+            # Where Magic does not interleave the gate contacts, the gate tap sits close above or below the
+            # outer column, so the column's met1 is cut back to met1.2 from it.
             for t in taps:
                 if t.left - R["met1.space"] < x + COL_HALF and x - COL_HALF < t.right + R["met1.space"]:
                     if t.bottom >= hi:
