@@ -202,3 +202,85 @@ def test_vincm_just_short_of_100_mv_needs_a_replica(order):
     v = design.vincm(rows)
     assert not v["fixed"] and v["value"] is None
     assert v["narrowest"] == pytest.approx(0.0999) and v["narrow_point"] == POINTS[-1]
+
+
+# REPLICAS AND REFERENCES
+
+def _finger(name, finger, copies=""):
+    return design.Device(name, "", "pfet_01v8_lvt", 0.5, 10e-6, 1e-6, finger=finger, fingers=2, copies=copies)
+
+
+@pytest.mark.parametrize("widths", [(4.95, 4.5), (4.5, 4.95)])
+def test_replica_of_another_finger_is_flagged_in_both_orders(widths):
+    found = design.finger_mismatches([_finger("M_src", widths[0]), _finger("M_cm_src", widths[1], "M_src")])
+    assert found == [f"M_cm_src has finger {widths[1]} where M_src has {widths[0]}"]
+
+
+def test_replica_of_the_same_finger_passes():
+    assert design.finger_mismatches([_finger("M_src", 4.95), _finger("M_cm_src", 4.95, "M_src")]) == []
+
+
+def test_replica_of_a_missing_device_is_flagged():
+    assert "not in the table" in design.finger_mismatches([_finger("M_cm_src", 4.95, "M_src")])[0]
+
+
+def test_replica_takes_whole_fingers_at_its_device_current_per_finger():
+    src = design.fingered(design.Device("M_src", "", "pfet_01v8_lvt", 0.5, 120e-6, 0.15e-6))
+    assert design.FINGER_MIN <= src.finger <= design.FINGER_MAX
+    assert round(src.finger / design.GRID, 6) == round(src.finger / design.GRID)
+    r = design.replica("M_cm_src", "", src, 10)
+    assert (r.finger, r.l, r.fingers) == (src.finger, src.l, 10)
+    assert r.current == pytest.approx(src.current / src.fingers * 10)
+    with pytest.raises(AnalysisError):
+        design.replica("M_cm_src", "", src, 0)
+
+
+def test_narrow_device_takes_one_finger_of_the_bin():
+    d = design.fingered(design.Device("M_x", "", "nfet_01v8_lvt", 0.5, 2e-6, 1e-6))
+    assert (d.fingers, d.finger) == (1, design.FINGER_MIN)
+
+
+def test_sink_sized_without_an_current_fails_the_balance():
+    j = dict.fromkeys(("M_tail", "M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink"), 0.3e-6)
+    with pytest.raises(AnalysisError, match="folding node leaves"):
+        design.fold_balance(design.core(115e-6, 121.5e-6, j), 14e-6)
+    assert design.fold_balance(design.core(115e-6, 121.5e-6, j, 14e-6), 14e-6) == pytest.approx(121.5e-6)
+
+
+def test_step_whose_receiving_cascode_cuts_off_is_flagged():
+    assert design.cuts_off(design.receiving_current(115e-6, 115e-6))
+    assert design.cuts_off(design.receiving_current(115e-6, 115e-6 - 1e-9))
+
+
+def test_step_just_inside_keeps_conducting():
+    assert not design.cuts_off(design.receiving_current(115e-6, 115e-6 + 2e-9))
+
+
+def test_ib_keeps_its_share_in_a_step():
+    drive = design.Drive("test", keep=0.05)
+    ib = design.ib_for(drive, 115e-6)
+    assert design.receiving_current(115e-6, ib) >= 0.05 * ib
+    assert design.receiving_current(115e-6, ib - 0.5e-6) < 0.05 * (ib - 0.5e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reference_outside_its_band_at_one_point_is_reported_there(order):
+    inside = {"fold": (0.120, 0.130, 0.125, 0.004), "source": (0.960, 0.980, 0.970, 0.004)}
+    out = {"fold": (0.123, 0.126, 0.125, 0.004), "source": (0.960, 0.980, 0.970, 0.004)}
+    rows = dict([(POINTS[0], inside), (POINTS[-1], out)][::order])
+    found = design.outside(rows)
+    assert [(p, n) for p, n, _ in found] == [(POINTS[-1], "fold")]
+    assert found[0][2] == pytest.approx(0.003)
+
+
+def test_reference_on_its_band_edge_is_inside():
+    assert design.outside({POINTS[0]: {"fold": (0.120, 0.130, 0.125, 0.005)}}) == []
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_points_and_supplies_in_both_orders(order):
+    a, b = (*POINTS[3], 1.14), (*POINTS[3], 1.26)
+    values = dict([(a, -0.031), (b, 0.035)][::order])
+    assert design.worst(values) == (b, 0.035)
+    assert design.worst(values, min) == (a, -0.031)
+

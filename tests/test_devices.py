@@ -7,7 +7,7 @@ import pytest
 
 from flatfold import kit
 from flatfold.__main__ import main
-from flatfold.analysis import design, devices, report, sections
+from flatfold.analysis import design, devices, replicas, report, sections
 from flatfold.analysis.devices import DeviceError
 from flatfold.analysis.sections import SectionError
 
@@ -24,7 +24,7 @@ def sized(curves):
     k = kit.load()
     avt = report.mismatch(k.root)
     s = design.size(curves, avt)
-    return s, design.balance(curves, s.devices, avt, design.REPLICA)
+    return s, design.balance(curves, s.devices, s.error)
 
 
 # MODEL SECTIONS
@@ -217,6 +217,9 @@ def test_folding_pole_against_an_ac_simulation(curves, sized, tmp_path):
     vincm = (low + high) / 2
     sink, casc, pair = (design.fingered(devs[n]) for n in ("M_sink", "M_casc_n", "M_in"))
     lib = kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    def geometry(d):
+        return replicas.Geometry(d.device, d.l, d.finger, d.fingers)
     deck = f"""* folding node of one half circuit, bodies on sources as in the sweeps
 .lib {lib} {point[0]}
 .temp {point[1]:g}
@@ -225,10 +228,11 @@ Vgc g_casc 0 {bal['v_fold'] + devs['M_casc_n'].op(curves, point).vgs}
 Vgs g_sink 0 {devs['M_sink'].op(curves, point).vgs}
 Vtail tail 0 {vincm + vsg_in}
 Vin g_pair 0 {vincm}
-Xsink x g_sink 0 0 sky130_fd_pr__nfet_01v8_lvt w={sink.w:g} l={sink.l:g} nf={sink.fingers}
-Xcasc out g_casc x x sky130_fd_pr__nfet_01v8_lvt w={casc.w:g} l={casc.l:g} nf={casc.fingers}
-Xpair x g_pair tail tail sky130_fd_pr__pfet_01v8_lvt w={pair.w:g} l={pair.l:g} nf={pair.fingers}
-* unit current into the folding node
+Xsink x g_sink 0 0 {replicas.instance(geometry(sink))}
+Xcasc out g_casc x x {replicas.instance(geometry(casc))}
+Xpair x g_pair tail tail {replicas.instance(geometry(pair))}
+* An's common-gate current, and a unit current into the folding node
+Ian 0 x dc {s.i_an}
 Iprobe 0 x dc 0 ac 1
 .control
 set num_threads=1

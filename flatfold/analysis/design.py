@@ -27,6 +27,9 @@ IREF = 10e-6
 BITS, SPAN = 10, 1.0
 GAMMA = 1.0           # channel noise factor, the strong-inversion short-channel bound
 WIRE = 20e-15         # F at each OTA input beside the gate, until extraction gives it
+GRID = 0.01           # um, the step on which Magic's generator draws a finger exactly
+FINGER_MIN, FINGER_MAX = 3.0, 4.99   # um, the model bin of the sweeps' 4 um fingers
+SUPPLIES = (1.14, 1.26)
 AVT = {"pfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt",
        "nfet_01v8_lvt": "sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt"}
 
@@ -46,6 +49,7 @@ class Device:
     count: int = 2        # devices of this name in the OTA
     finger: float = 0.0   # um per finger, set by fingered()
     fingers: int = 0
+    copies: str = ""      # the device that a replica or reference copies
 
     @property
     def w(self) -> float:
@@ -56,19 +60,57 @@ class Device:
         return c.at_current(self.current / self.w)
 
 
-def fingered(d: Device, grid: float = 0.005, widest: float = 5.0) -> Device:
-    """Even fingers of at most `widest` um on the grid, total width not below the sized width."""
+def fingered(d: Device, grid: float = GRID) -> Device:
+    """Even fingers inside the sweep's width bin, on the grid that Magic draws exactly, total width not below
+    the sized width. A device narrower than two of the bin's least fingers takes one finger, or two of the
+    least."""
+    if d.fingers:
+        return d
     w = d.current / d.density
-    n = max(2, 2 * math.ceil(w / widest / 2))
-    finger = math.ceil(w / n / grid - 1e-9) * grid
+    n = max(2, 2 * math.ceil(w / FINGER_MAX / 2))
+    if w < 2 * FINGER_MIN:
+        n = 1 if w <= FINGER_MAX else 2
+    finger = max(FINGER_MIN, math.ceil(w / n / grid - 1e-9) * grid)
     return replace(d, finger=round(finger, 3), fingers=n)
 
 
+def replica(name: str, role: str, of: Device, fingers: int, count: int = 1) -> Device:
+    """A copy of `of` in whole fingers of its own width and length, at its current per finger."""
+    if not of.fingers:
+        raise AnalysisError(f"{of.name} has no fingers yet, so {name} cannot copy them")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise AnalysisError(f"{name}: {fingers!r} fingers, not a whole number of at least 1")
+    per_finger = of.current / of.fingers
+    return Device(name, role, of.device, of.l, per_finger * fingers, of.current / of.w, count=count,
+                  finger=of.finger, fingers=fingers, copies=of.name)
+
+
+def finger_mismatches(devices: list) -> list:
+    """Each replica whose type, length or finger width differs from the device that it copies."""
+    by_name = {d.name: d for d in devices}
+    found = []
+    for d in devices:
+        if not d.copies:
+            continue
+        of = by_name.get(d.copies)
+        if of is None:
+            found.append(f"{d.name} copies {d.copies}, which is not in the table")
+            continue
+        for what, mine, theirs in (("type", d.device, of.device), ("L", d.l, of.l),
+                                   ("finger", d.finger, of.finger)):
+            if mine != theirs:
+                found.append(f"{d.name} has {what} {mine} where {of.name} has {theirs}")
+    return found
+
+
 def worst(values: dict, pick=max) -> tuple:
-    """The point and value that `pick` chooses; ties go to the first point in POINTS order."""
+    """The point and value that `pick` chooses; ties go to the first point in POINTS order, then the lower
+    supply where a point names one."""
     if not values:
         raise AnalysisError("no points to choose from")
-    key = pick(values, key=lambda p: (values[p], -POINTS.index(p)) if pick is max else (values[p], POINTS.index(p)))
+    def rank(p):
+        return POINTS.index(p[:2]) * len(SUPPLIES) + (SUPPLIES.index(p[2]) if len(p) > 2 else 0)
+    key = pick(values, key=lambda p: (values[p], -rank(p)) if pick is max else (values[p], rank(p)))
     return key, values[key]
 
 
@@ -118,10 +160,6 @@ def microvolts(v: float) -> int:
     return round(v * 1e6)
 
 
-def cm_error(sigma: float) -> float:
-    return CM_SYSTEMATIC + 3 * sigma
-
-
 def vcm(top: float, bottom: float) -> float:
     """The output common mode at which the PMOS and NMOS stacks, needing top and bottom, keep equal margin."""
     return round((VDD - top + bottom) / 2 / 0.005) * 0.005
@@ -134,36 +172,56 @@ class Sizing:
     ip: float
     ib: float
     cs: float
+    i_an: float = 0.0     # A, An's common-gate current into each folding node
     devices: dict = field(default_factory=dict)
+    boosters: dict = field(default_factory=dict)   # boosters_for() of the last pass
+    error: float = CM_SYSTEMATIC                    # V, the output common-mode error of the last pass
+    load_j: float = 0.0                             # A/um of the boosters' PMOS loads
 
 
-def core(ip: float, ib: float, j: dict) -> dict:
-    """The core's devices per half circuit (the tail is shared), at the current densities j by name."""
+def core(ip: float, ib: float, j: dict, i_an: float = 0.0) -> dict:
+    """The core's devices per half circuit (the tail is shared), at the current densities j by name. Each sink
+    takes the pair's current, the cascode's and An's common-gate current."""
     rows = [
         Device("M_tail", "input pair tail", "pfet_01v8_lvt", 0.5, 2 * ip, j["M_tail"], count=1),
         Device("M_in", "input pair", "pfet_01v8_lvt", 0.35, ip, j["M_in"], mode="vds300"),
         Device("M_src", "PMOS source, CMC controlled", "pfet_01v8_lvt", 0.5, ib, j["M_src"]),
         Device("M_casc_p", "PMOS cascode, boosted by Ap", "pfet_01v8_lvt", 0.35, ib, j["M_casc_p"]),
         Device("M_casc_n", "NMOS cascode, boosted by An", "nfet_01v8_lvt", 0.35, ib, j["M_casc_n"]),
-        Device("M_sink", "NMOS folding sink", "nfet_01v8_lvt", 0.5, ip + ib, j["M_sink"]),
+        Device("M_sink", "NMOS folding sink", "nfet_01v8_lvt", 0.5, ip + ib + i_an, j["M_sink"]),
     ]
     return {d.name: d for d in rows}
 
 
+def fold_balance(devs: dict, i_an: float) -> float:
+    """The NMOS cascode's current that the folding node leaves, which must be its own; AnalysisError if not."""
+    left = devs["M_sink"].current - devs["M_in"].current - i_an
+    if round(left * 1e9) != round(devs["M_casc_n"].current * 1e9):
+        raise AnalysisError(f"the folding node leaves the NMOS cascode {left * 1e6:.1f} uA where it carries "
+                            f"{devs['M_casc_n'].current * 1e6:.1f} uA: the sink carries "
+                            f"{devs['M_sink'].current * 1e6:.1f} uA for a pair of {devs['M_in'].current * 1e6:.1f} "
+                            f"uA and An's {i_an * 1e6:.1f} uA")
+    return left
+
+
 def densities(devs: dict) -> dict:
-    return {n: d.density for n, d in devs.items()}
+    return {n: d.density for n, d in devs.items() if n.startswith("M_") and d.density}
 
 
 def capacitances(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
-    """Node capacitances (F) of one half circuit at one point; beta from Cs and the pair's Cgg."""
+    """Node capacitances (F) of one half circuit at one point; beta from Cs and the pair's Cgg. An's
+    common-gate input, where it is sized, loads the folding node with its source."""
     op = {n: devs[n].op(curves, point) for n in ("M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink")}
     w = {n: devs[n].w for n in op}
     cin = op["M_in"].cgg * w["M_in"] + WIRE
     beta = cs / (cs + cin)
     c_out = (LOAD + CC + CR + cs * cin / (cs + cin)
              + op["M_casc_p"].cdd * w["M_casc_p"] + op["M_casc_n"].cdd * w["M_casc_n"])
-    c_fold = op["M_in"].cdd * w["M_in"] + op["M_sink"].cdd * w["M_sink"] + op["M_casc_n"].cgg * w["M_casc_n"]
-    c_source = op["M_src"].cdd * w["M_src"] + op["M_casc_p"].cgg * w["M_casc_p"]
+    # A cascode's or common-gate input's gate is held, so its source shows css, not the gate's Cgg.
+    c_fold = op["M_in"].cdd * w["M_in"] + op["M_sink"].cdd * w["M_sink"] + op["M_casc_n"].css * w["M_casc_n"]
+    if "M_an_cg" in devs:
+        c_fold += devs["M_an_cg"].op(curves, point, "vds300").css * devs["M_an_cg"].w
+    c_source = op["M_src"].cdd * w["M_src"] + op["M_casc_p"].css * w["M_casc_p"]
     return {"beta": beta, "c_out": c_out, "c_fold": c_fold, "c_source": c_source, "c_in": cin}
 
 
@@ -178,43 +236,43 @@ def stack_needs(curves: dict, devs: dict) -> dict:
     return {n: need(curves, devs[n]) for n in ("M_src", "M_casc_p", "M_casc_n", "M_sink")}
 
 
-def cm_sigma(devs: dict, avt: dict, replica: float) -> float:
-    """Vth mismatch of the CMC-controlled sources (both sides) against their replica, scaled by 1/replica."""
+def cm_sigma(devs: dict, avt: dict, replica_area: float) -> float:
+    """Vth mismatch of the CMC-controlled sources (both sides) against their replica of `replica_area` um2."""
     src = devs["M_src"]
-    area = 2 * src.w * src.l
-    return avt[src.device] * math.sqrt(1 / area + replica / area)
+    return avt[src.device] * math.sqrt(1 / (2 * src.w * src.l) + 1 / replica_area)
 
 
-def balance(curves: dict, devs: dict, avt: dict, replica: float) -> dict:
-    """VCM, the two stacks and the folding-node and source-node voltages at equal margin."""
+def balance(curves: dict, devs: dict, error: float) -> dict:
+    """VCM, the two stacks and the folding-node and source-node voltages at equal margin, with the output
+    common mode `error` (V) taken off both stacks."""
     n = stack_needs(curves, devs)
-    sigma = cm_sigma(devs, avt, replica)
-    e = cm_error(sigma)
     top, bottom = n["M_src"].need + n["M_casc_p"].need, n["M_casc_n"].need + n["M_sink"].need
-    v = vcm(top + 2 * e, bottom + 2 * e)
-    # Both stacks lose e: the top at the high output, the bottom at the low one.
-    up = Stack("PMOS top stack at the high output", n["M_src"], n["M_casc_p"], VDD - v - SWING - e)
-    down = Stack("NMOS bottom stack at the low output", n["M_sink"], n["M_casc_n"], v - SWING - e)
-    return {"vcm": v, "sigma": sigma, "cm_error": e, "top": up, "bottom": down,
+    v = vcm(top + 2 * error, bottom + 2 * error)
+    # Both stacks lose the error: the top at the high output, the bottom at the low one.
+    up = Stack("PMOS top stack at the high output", n["M_src"], n["M_casc_p"], VDD - v - SWING - error)
+    down = Stack("NMOS bottom stack at the low output", n["M_sink"], n["M_casc_n"], v - SWING - error)
+    return {"vcm": v, "cm_error": error, "top": up, "bottom": down,
             "v_source": VDD - up.inner, "v_fold": down.inner}
 
 
-STACK_DENSITIES = (0.05e-6, 0.1e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1e-6, 2e-6)
+STACK_DENSITIES = (0.05e-6, 0.1e-6, 0.15e-6, 0.2e-6, 0.3e-6, 0.5e-6, 1e-6)
 
 
-def search_stacks(curves: dict, devs: dict, avt: dict, replica: float) -> dict:
-    """Densities of the four stack devices that keep a non-negative equal margin at 1.14 V and put the
-    lower of the folding-node and source-node poles highest at its worst point; less core width breaks ties."""
+def search_stacks(curves: dict, devs: dict, error: float, i_an: float, extra: dict | None = None) -> dict:
+    """Densities of the four stack devices that keep a non-negative equal margin at 1.14 V and put the lower of
+    the folding-node and source-node poles highest at its worst point; less core width breaks ties. The
+    source node sits inside Ap's loop, and Ap's load is the PMOS cascodes' gates."""
     best = None
     names = ("M_src", "M_casc_p", "M_casc_n", "M_sink")
+    ip, ib = devs["M_in"].current, devs["M_src"].current
     for combo in itertools.product(STACK_DENSITIES, repeat=4):
         j = {**densities(devs), **dict(zip(names, combo))}
-        trial = core(devs["M_in"].current, devs["M_src"].current, j)
+        trial = {**core(ip, ib, j, i_an), **(extra or {})}
         try:
-            b = balance(curves, trial, avt, replica)
+            b = balance(curves, trial, error)
             if b["top"].short or b["bottom"].short:
                 continue
-            pole = min(min(p["fold"], p["source"]) for p in (poles(curves, trial, x, 1e-12) for x in POINTS))
+            pole = min(min(x["fold"], x["source"]) for x in (poles(curves, trial, p, 1e-12) for p in POINTS))
         except DeviceError:
             continue
         width = sum(trial[n].w for n in names)
@@ -254,15 +312,16 @@ def search_tail(curves: dict, devs: dict, v_fold: float) -> float:
     return fit
 
 
-def search_pair(curves: dict, j: dict, cs: float, ratio: float) -> tuple:
-    """The pair density and the least pair current (5 uA steps) that settle within SETTLE at every point."""
+def search_pair(curves: dict, j: dict, cs: float, branch, i_an: float, recovery: dict) -> tuple:
+    """The pair density and the least pair current (5 uA steps) whose slewing, linear settling and booster
+    recovery fit in SETTLE at every point; `branch` gives Ib for a pair current."""
     best = None
     for jin in DENSITIES:
         for step in range(8, 61):
             ip = step * 5e-6
-            devs = core(ip, ratio * ip, {**j, "M_in": jin})
+            devs = core(ip, branch(ip), {**j, "M_in": jin}, i_an)
             try:
-                t = max(settle_at(curves, devs, p, cs)[0].total for p in POINTS)
+                t = max(settle_at(curves, devs, p, cs)[0].total + recovery.get(p, 0.0) for p in POINTS)
             except DeviceError:
                 break
             if t <= SETTLE:
@@ -275,8 +334,6 @@ def search_pair(curves: dict, j: dict, cs: float, ratio: float) -> tuple:
 
 
 CS_CHOICES = tuple(x * 1e-12 for x in (0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0))
-REPLICA = 10.0        # the VBIAS_CM replica is the CMC-controlled sources scaled down by this
-BRANCH = 1.0          # Ib / Ip: the NMOS cascode keeps Ib - Ip >= 0 while the pair steers its whole tail
 
 
 def noise_at(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
@@ -288,21 +345,26 @@ def noise_at(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
             "total": math.hypot(hold, ktc(cs, point[1]))}
 
 
-def size(curves: dict, avt: dict) -> Sizing:
-    """The first sizing: stacks from headroom and poles, pair and Cs from settling and noise, tail from the
-    input window. Repeated until the pair current stops moving, since the stacks' widths follow it."""
+def size(curves: dict, avt: dict, drive=None) -> Sizing:
+    """Stacks from headroom and the folding pole, pair and Cs from settling with the boosters' recovery and
+    noise, tail from the input window, Ib from the large step. Repeated until the pair current and An's
+    current stop moving, since the stacks, the boosters and the recovery follow them."""
+    drive = drive or DRIVE
     q = quantization_noise(BITS, SPAN)
-    ip = 100e-6
+    ip, i_an, recovery = 100e-6, 0.0, {}
     j = dict.fromkeys(("M_tail", "M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink"), 1e-6)
-    for _ in range(4):
-        j = search_stacks(curves, core(ip, BRANCH * ip, j), avt, REPLICA)
+    error, extra = CM_SYSTEMATIC, {}
+    for _ in range(PASSES):
+        def branch(i):
+            return ib_for(drive, i)
+        j = search_stacks(curves, core(ip, branch(ip), j, i_an), error, i_an, extra)
         found = []
         for cs in CS_CHOICES:
             try:
-                jin, i = search_pair(curves, j, cs, BRANCH)
+                jin, i = search_pair(curves, j, cs, branch, i_an, recovery)
             except AnalysisError:
                 continue
-            devs = core(i, BRANCH * i, {**j, "M_in": jin})
+            devs = core(i, branch(i), {**j, "M_in": jin}, i_an)
             total = max(noise_at(curves, devs, p, cs)["total"] for p in POINTS)
             if total <= q:
                 found.append((i, cs, jin))
@@ -310,15 +372,42 @@ def size(curves: dict, avt: dict) -> Sizing:
             raise AnalysisError("no Cs settles in time with its noise inside the quantization noise")
         i, cs, jin = min(found)
         j["M_in"] = jin
-        if abs(i - ip) < 1e-9:
+        devs = core(i, branch(i), j, i_an)
+        b = balance(curves, devs, error)
+        bst = boosters_for(curves, {**devs, **extra}, cs)
+        # An's current never falls from one pass to the next, since its common-gate input loads the folding
+        # node and a smaller one lets the stack search swing back. The last pass trims it below.
+        need_an = bst["boosters"]["An"].first
+        new_an = max(i_an, need_an)
+        bst["boosters"]["An"] = replace(bst["boosters"]["An"], first=new_an)
+        extra = {"M_an_cg": Device("M_an_cg", "An common-gate input", "nfet_01v8_lvt", 0.5, new_an, AN_CG_J)}
+        t_slew = {p: settle_at(curves, devs, p, cs)[0].slew for p in POINTS}
+        load_j = load_density(curves, devs, b["v_source"], b["v_fold"])
+        if load_j is None:
+            raise AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
+        recovery = {p: step_at(curves, devs, bst, drive, p, t_slew[p], b, load_j).recovery
+                    for p in POINTS}
+        ap_in = Device("M_ap_in", "", "nfet_01v8_lvt", 0.5, bst["boosters"]["Ap"].first / 2, AP_IN_J)
+        an_cg = fingered(extra["M_an_cg"])
+        error = cm_error_term(curves, fingered_core(devs), avt, ap_sigma=reference_spread(avt, ap_in, None) / 3,
+                              an_sigma=reference_spread(avt, None, an_cg) / 3)
+        settled = abs(i - ip) < 1e-9 and abs(new_an - i_an) < 0.5e-6
+        ip, i_an = i, new_an
+        if settled:
             break
-        ip = i
     else:
-        raise AnalysisError(f"the pair current still moved after four passes, last to {ip * 1e6:.0f} uA")
-    devs = core(ip, BRANCH * ip, j)
-    b = balance(curves, devs, avt, REPLICA)
+        raise AnalysisError(f"the pair current still moved after {PASSES} passes, last to {ip * 1e6:.0f} uA")
+    i_an = need_an
+    bst["boosters"]["An"] = replace(bst["boosters"]["An"], first=i_an)
+    devs = core(ip, ib_for(drive, ip), j, i_an)
+    b = balance(curves, devs, error)
     devs["M_tail"] = replace(devs["M_tail"], density=search_tail(curves, devs, b["v_fold"]))
-    return Sizing(ip=ip, ib=BRANCH * ip, cs=cs, devices=devs)
+    devs = {n: fingered(d) for n, d in devs.items()}
+    return Sizing(ip=ip, ib=devs["M_src"].current, cs=cs, i_an=i_an, devices=devs, boosters=bst, error=error,
+                  load_j=load_j)
+
+
+PASSES = 8
 
 
 # POLES AND GAIN
@@ -331,7 +420,9 @@ def poles(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
     two_pi = 2 * math.pi
     f = {"ugf": gm["M_in"] / (two_pi * c["c_out"]), "ugf_open": gm["M_in"] / (two_pi * open_load),
          "fold": gm["M_casc_n"] / (two_pi * c["c_fold"]), "source": gm["M_casc_p"] / (two_pi * c["c_source"])}
-    f["pm_open"] = phase_margin(f["ugf_open"], (f["fold"], f["source"]))
+    # The sources' gates sit on CMC, so the node under each PMOS cascode carries no differential signal.
+    f["pm_open"] = phase_margin(f["ugf_open"], (f["fold"],))
+    f["pm_both"] = phase_margin(f["ugf_open"], (f["fold"], f["source"]))
     return {**f, **c}
 
 
@@ -383,6 +474,17 @@ def booster(curves: dict, load: float, w_booster: float, first_branches: int) ->
     return Booster(output, first_branches * first, 20 * math.log10(gain))
 
 
+def self_load(curves: dict, w_booster: float) -> float:
+    """The first stage's own drain capacitance at the node between the stages, over what the node may carry
+    at three times w_b with gain BOOSTER_GAIN1, for first-stage devices at BOOSTER_J. At 1 or more the node
+    cannot reach three times w_b at any first-stage current."""
+    n = [curves[("nfet_01v8_lvt", 0.5, s, t, "vds300")].at_current(BOOSTER_J) for s, t in POINTS]
+    p = [curves[("pfet_01v8_lvt", 0.5, s, t, "vds300")].at_current(BOOSTER_J) for s, t in POINTS]
+    gm_id = min(o.gm_id for o in n)
+    drains = max(o.cdd for o in n) + max(o.cdd for o in p)
+    return 3 * 2 * math.pi * w_booster * BOOSTER_GAIN1 / gm_id * drains / BOOSTER_J
+
+
 def mirror_drift(curves: dict, device: str, l: float, j: float) -> dict:
     """Output over reference current of a plain mirror whose output sits at |Vds| 0.3 V, at each point."""
     out = {}
@@ -392,25 +494,245 @@ def mirror_drift(curves: dict, device: str, l: float, j: float) -> dict:
     return out
 
 
-BIAS_REFERENCES = 3   # reference branches of 5 uA: folding node, source node, An gate
-REFERENCE_BRANCH = 5e-6
-REPLICA_RATIO = 20.0  # core currents over their replica or reference branches
+WINDOW_LOW = 1.4     # least w_booster over beta w_u
 
 
-def allocation(curves: dict, s: Sizing, boosters: dict) -> dict:
-    """Current from VDD plus IREF at the worst point: replica-biased core, plain-mirrored boosters."""
+def booster_speed(curves: dict) -> dict:
+    """Each point's booster unity-gain frequency over the one it is sized for, as gm/Id of its devices."""
+    g = {p: curves[("nfet_01v8_lvt", 0.5, p[0], p[1], "vds300")].at_current(BOOSTER_J).gm_id for p in POINTS}
+    low = min(g.values())
+    return {p: v / low for p, v in g.items()}
+
+
+def boosters_for(curves: dict, devs: dict, cs: float) -> dict:
+    """Both boosters sized at the booster devices' lowest gm/Id for a unity-gain frequency that stays
+    WINDOW_LOW times beta w_u at every point, each loaded by its cascode gates at the narrowest Eq. (10)
+    window."""
+    pole = {p: poles(curves, devs, p, cs) for p in POINTS}
+    spans = {p: x["fold"] / (x["beta"] * x["ugf"]) for p, x in pole.items()}
+    narrow, _ = worst(spans, min)
+    speed = booster_speed(curves)
+    w_booster = WINDOW_LOW * max(x["beta"] * x["ugf"] / speed[p] for p, x in pole.items())
+    loads = {"Ap": devs["M_casc_p"].op(curves, narrow).cgg * devs["M_casc_p"].w,
+             "An": devs["M_casc_n"].op(curves, narrow).cgg * devs["M_casc_n"].w}
+    found = {n: booster(curves, loads[n], w_booster, b) for n, b in (("Ap", 2), ("An", 1))}
+    return {"narrow": narrow, "w_booster": w_booster, "loads": loads, "boosters": found, "poles": pole}
+
+
+# THE LARGE STEP
+
+KEEP = 0.05           # least share of Ib that the receiving NMOS cascode keeps in a full step
+CLAMP = 0.025         # V under An's operating point at which a clamp holds its output
+
+
+@dataclass(frozen=True)
+class Drive:
+    """How Ib and the boosters' output stages are chosen for a full step."""
+    name: str
+    keep: float | None = None     # least share of Ib left to the receiving cascode; None for a fixed ratio
+    ratio: float = 1.0            # Ib / Ip where keep is None
+    scale: float = 1.0            # class-A output stage current over the compensation's
+    clamp: float | None = None    # V under An's operating point at which its output is held
+    both_ways: tuple = ()         # boosters whose output stage drives both ways
+
+
+OPTIONS = (
+    Drive("class A, Ib = Ip"),
+    Drive("class A, Ib = 1.5 Ip", ratio=1.5),
+    Drive("class A at four times the output current, Ib = Ip", scale=4.0),
+    Drive("An clamped, Ap driving both ways, Ib keeping 5%", keep=KEEP, clamp=CLAMP, both_ways=("Ap",)),
+    Drive("both driving both ways, Ib keeping 5%", keep=KEEP, both_ways=("Ap", "An")),
+)
+DRIVE = OPTIONS[4]
+
+
+def ib_for(drive: Drive, ip: float) -> float:
+    """Ib for a pair current: a fixed ratio, or the least (0.5 uA steps) that leaves the receiving cascode
+    `keep` of Ib."""
+    if drive.keep is None:
+        return drive.ratio * ip
+    return math.ceil(ip / (1 - drive.keep) / 0.5e-6 - 1e-9) * 0.5e-6
+
+
+def receiving_current(ip: float, ib: float) -> float:
+    """The NMOS cascode's current on the side that takes the whole tail. Its sink carries Ip + Ib + I_an, and
+    An's common-gate current, biased by a replica at its own Vsd, stays as it was."""
+    return ib - ip
+
+
+def cuts_off(current: float) -> bool:
+    """A cascode whose current is not above zero in whole nA is cut off."""
+    return round(current * 1e9) <= 0
+
+
+@dataclass(frozen=True)
+class Step:
+    receive: float        # A, receiving NMOS cascode
+    lose: float           # A, the other NMOS cascode
+    p_cascode: float      # A, each PMOS cascode, held by its source
+    an_down: float        # V, An's output fall on the receiving side
+    an_up: float          # V, An's output rise on the other side
+    ap_move: float        # V, Ap's output change as the output crosses the swing
+    recovery: float       # s, the slowest return after slewing
+    cut: bool
+
+
+def _vgs_at_vds(curves: dict, d: Device, point: tuple, vds: float) -> float:
+    """|Vgs| of a device at its own current and at |Vds|, between the 0.15 V, 0.3 V and diode sweeps."""
+    diode = d.op(curves, point, "diode").vgs
+    pts = sorted([(0.15, d.op(curves, point, "vds150").vgs), (0.3, d.op(curves, point, "vds300").vgs),
+                  (diode, diode)])
+    return float(np.interp(vds, [x for x, _ in pts], [y for _, y in pts]))
+
+
+def _strong(curves: dict, device: str, point: tuple, width: float, vdsat_other: float) -> float:
+    """The current of an output device driven to within Vdsat + 50 mV of the far rail (A)."""
+    return curves[(device, 0.5, point[0], point[1], "vds300")].at_vgs(VDD - vdsat_other - MARGIN).id * width
+
+
+def step_at(curves: dict, devs: dict, bst: dict, drive: Drive, point: tuple, t_slew: float, bal: dict,
+            load_j: float) -> Step:
+    """A 1 V differential step at one point: the pair steers its whole tail into one folding node."""
+    ip, ib = devs["M_in"].current, devs["M_src"].current
+    receive = receiving_current(ip, ib)
+    lose = ib + ip
+    cn, cp = devs["M_casc_n"], devs["M_casc_p"]
+    curve = curves[(cn.device, cn.l, point[0], point[1], "vds150")]
+    v_op = curve.at_current(ib / cn.w).vgs
+    n_low = curves[("nfet_01v8_lvt", 0.5, point[0], point[1], "vds150")].at_current(BOOSTER_J).vdsat + MARGIN
+    cut = cuts_off(receive)
+    an_out = bal["v_fold"] + v_op
+    an_down = an_out - n_low if cut else v_op - curve.at_current(receive / cn.w).vgs
+    if drive.clamp is not None:
+        an_down = min(an_down, drive.clamp)
+    an_up = curve.at_current(lose / cn.w).vgs - v_op
+    high, low = bal["vcm"] + SWING, bal["vcm"] - SWING
+    ap_move = (_vgs_at_vds(curves, cp, point, bal["v_source"] - high)
+               - _vgs_at_vds(curves, cp, point, bal["v_source"] - low))
+    p_vdsat = curves[("pfet_01v8_lvt", 0.5, point[0], point[1], "vds150")].at_current(load_j).vdsat
+    times = []
+    for name, c_load in bst["loads"].items():
+        b = bst["boosters"][name]
+        i_out = b.output * drive.scale
+        down = _strong(curves, "nfet_01v8_lvt", point, i_out / BOOSTER_J, p_vdsat) / c_load
+        up = (_strong(curves, "pfet_01v8_lvt", point, i_out / load_j, n_low - MARGIN) if name in drive.both_ways
+              else i_out) / c_load
+        if name == "An":
+            # The receiving side falls fast and must come back up; the other side rises slowly while slewing.
+            times += [an_down / up, max(0.0, an_up - up * t_slew) / up + an_up / down]
+        else:
+            times += [max(0.0, ap_move - up * t_slew) / up, max(0.0, ap_move - down * t_slew) / down]
+    return Step(receive, lose, ib, an_down, an_up, ap_move, max(times), cut)
+
+
+# REFERENCES AND COMMON-MODE ERROR
+
+AP_IN_J = 0.25e-6     # A/um of Ap's input pair, sized for its offset
+AN_CG_J = 0.5e-6      # A/um of An's common-gate input and its reference replica
+AN_LOAD_J = 0.25e-6   # A/um of An's common-gate load, in enough fingers that its replica takes one
+CM_REPLICA_FINGERS = 10  # fingers of M_src in the VBIAS_CM replica
+CM_RATIO = 0.005      # V allowed for the replicas' ratio errors before their simulation
+
+
+def fingered_core(devs: dict) -> dict:
+    return {n: fingered(d) for n, d in devs.items()}
+
+
+def reference_spread(avt: dict, ap_in: Device | None, an_cg: Device | None) -> float:
+    """3 sigma of an inner node's reference: Ap's input pair offset, or An's common-gate device against its
+    replica of about a quarter of its fingers (V)."""
+    if ap_in is not None:
+        return 3 * avt[ap_in.device] * math.sqrt(2 / (ap_in.w * ap_in.l))
+    an_cg = fingered(an_cg)
+    a = an_cg.w * an_cg.l
+    share = an_reference_fingers(an_cg.fingers) / an_cg.fingers
+    return 3 * avt[an_cg.device] * math.sqrt(1 / a + 1 / (share * a))
+
+
+def cm_error_term(curves: dict, devs: dict, avt: dict, ratio_errors: dict | None = None,
+                  ap_sigma: float = 0.0, an_sigma: float = 0.0) -> float:
+    """The output common-mode error taken off both stacks (V): the output_cm_error row's 20 mV, the worst
+    current-ratio error reaching the sources (as epsilon / (gm/Id) of the sources), and 3 sigma of the
+    VBIAS_CM replica's mismatch, of Ap's offset through the sources' gm/gds, and of An's offset through the
+    sinks' gm/gds, each at its worst point."""
+    src, sink = devs["M_src"], devs["M_sink"]
+    finger_area = (src.w / src.fingers if src.fingers else FINGER_MAX) * src.l
+    sigma = cm_sigma(devs, avt, CM_REPLICA_FINGERS * finger_area)
+    shift = max(abs(x) for x in cm_shift(curves, devs, ratio_errors).values())
+    ap = max(ap_sigma / src.op(curves, p).gm_gds for p in POINTS)
+    # An's offset moves the folding node, so the sink's current and with it what the sources must carry
+    an = max(an_sigma * sink.op(curves, p).gm_id / sink.op(curves, p).gm_gds * sink.current / src.current
+             / src.op(curves, p).gm_id for p in POINTS)
+    return CM_SYSTEMATIC + max(shift, CM_RATIO) + 3 * math.sqrt(sigma ** 2 + ap ** 2 + an ** 2)
+
+
+def cm_shift(curves: dict, devs: dict, ratio_errors: dict | None = None) -> dict:
+    """The output common mode's systematic shift at each point (V). The CMFB sets the sources to the current
+    that the folding node leaves them, and VBIAS_CM to its replica's; their ratio over (gm/Id) of the sources
+    is what remains. ratio_errors maps 'tail', 'sink' and 'replica' to each point's ratio."""
+    ip, ib = devs["M_in"].current, devs["M_src"].current
+    sink = devs["M_sink"].current
+    i_an = sink - ip - ib
+    out = {}
+    for p in POINTS:
+        r = {k: (ratio_errors or {}).get(k, {}).get(p, 1.0) for k in ("tail", "sink", "replica", "an")}
+        needed = sink * r["sink"] - ip * r["tail"] - i_an * r["an"]
+        gm_id = devs["M_src"].op(curves, p).gm_id
+        # more current asked of the sources than the replica carries lowers CMC, so the output falls
+        out[p] = -math.log(needed / (ib * r["replica"])) / gm_id
+    return out
+
+
+def references(curves: dict, devs: dict, bal: dict, spread: dict, systematic: dict | None = None) -> dict:
+    """Each inner node's band at each point, at 1.14 V, against its reference and 3 sigma spread (V)."""
+    e = bal["cm_error"]
+    out = {}
+    for p in POINTS:
+        vdsat = {n: devs[n].op(curves, p).vdsat for n in ("M_src", "M_casc_p", "M_casc_n", "M_sink")}
+        fold = (vdsat["M_sink"] + MARGIN, bal["vcm"] - SWING - e - vdsat["M_casc_n"] - MARGIN)
+        source = (bal["vcm"] + SWING + e + vdsat["M_casc_p"] + MARGIN, VDD - vdsat["M_src"] - MARGIN)
+        sys = (systematic or {}).get(p, {})
+        out[p] = {"fold": (*fold, bal["v_fold"] + sys.get("fold", 0.0), spread["bottom"]),
+                  "source": (*source, bal["v_source"] + sys.get("source", 0.0), spread["top"])}
+    return out
+
+
+def outside(rows: dict) -> list:
+    """(point, node, mV beyond the band) for each reference whose value and spread leave its band."""
+    found = []
+    for p, nodes in rows.items():
+        for node, (low, high, value, spread) in nodes.items():
+            by = max(low - (value - spread), (value + spread) - high)
+            if microvolts(by) > 0:
+                found.append((p, node, by))
+    return found
+
+
+# CURRENT
+
+REFERENCE_BRANCH = 5e-6   # A, each plain-mirrored branch that makes an inner-node target
+TARGETS = 2               # the 0.970 V and 0.125 V targets
+
+
+def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | None = None) -> dict:
+    """Current from VDD plus IREF at the worst point: replica-biased core and bias, plain-mirrored boosters
+    and targets."""
+    drive = drive or DRIVE
     drift = {}
     for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
         for p, r in mirror_drift(curves, device, 0.5, BOOSTER_J).items():
             drift[p] = max(drift.get(p, 0), r)
+    boosters = bst["boosters"]
     rows = [("core", "input pair tail", 2 * s.ip, False),
             ("core", "PMOS sources", 2 * s.ib, False)]
     for name, b in boosters.items():
-        rows += [(name, "output stages, two", 2 * b.output, True), (name, "first stages, two", 2 * b.first, True)]
-    rows += [("bias", "tail replica", 2 * s.ip / REPLICA_RATIO, False),
-             ("bias", "sink reference", (s.ip + s.ib) / REPLICA_RATIO, False),
-             ("bias", "VBIAS_CM replica", 2 * s.ib / REPLICA, False),
-             ("bias", "voltage references", BIAS_REFERENCES * REFERENCE_BRANCH, True),
+        # An's common-gate current enters the folding nodes, so its load is replica-biased, not mirrored
+        rows += [(name, "output stages, two", 2 * b.output * drive.scale, True),
+                 (name, "first stages, two", 2 * b.first, name != "An")]
+    if "An" in drive.both_ways:
+        rows.append(("An", "level shifters of the pull-up, two", 2 * boosters["An"].output * drive.scale, True))
+    rows += [("bias", role, i, False) for role, i in bias]
+    rows += [("bias", "inner-node targets", TARGETS * REFERENCE_BRANCH, True),
              ("IREF", "reference input", IREF, False)]
     return {"rows": rows, "drift": drift, **tally(rows, drift)}
 
@@ -500,27 +822,64 @@ def load_density(curves: dict, devs: dict, v_source: float, v_fold: float) -> fl
     return fit
 
 
-def support(s: Sizing, boosters: dict, load_j: float) -> list:
-    """Booster and bias devices of the first sizing, at the densities that their analysis above assumes."""
-    devs, j = s.devices, densities(s.devices)
-    ap, an = boosters["Ap"], boosters["An"]
+def _whole(x: float) -> int:
+    return max(1, round(x))
+
+
+def an_reference_fingers(fingers: int) -> int:
+    """Fingers of An's reference replica: about a quarter of its common-gate input's."""
+    return _whole(fingers / 4)
+
+
+def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
+    """Booster and bias devices, the boosters at the densities that their analysis assumes and every replica
+    and reference in whole fingers of the device that it copies."""
+    drive = drive or DRIVE
+    devs, load_j = s.devices, s.load_j
+    ap, an = bst["boosters"]["Ap"], bst["boosters"]["An"]
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
-    return [
-        Device("M_ap_in", "Ap input pair", n, 0.5, ap.first / 2, BOOSTER_J, count=4),
+    rows = [fingered(d) for d in (
+        Device("M_ap_in", "Ap input pair", n, 0.5, ap.first / 2, AP_IN_J, count=4),
         Device("M_ap_tail", "Ap input pair tail", n, 0.5, ap.first, BOOSTER_J),
-        Device("M_ap_load", "Ap first-stage load", p, 0.5, ap.first / 2, load_j, count=4),
-        Device("M_ap_out", "Ap output stage", n, 0.5, ap.output, BOOSTER_J),
-        Device("M_ap_out_load", "Ap output load", p, 0.5, ap.output, load_j),
-        Device("M_an_cg", "An common-gate input", n, 0.5, an.first, BOOSTER_J),
-        Device("M_an_cg_load", "An common-gate load", p, 0.5, an.first, load_j),
-        Device("M_an_out", "An output stage", n, 0.5, an.output, BOOSTER_J),
-        Device("M_an_out_load", "An output load", p, 0.5, an.output, load_j),
-        Device("M_tail_ref", "tail replica, tail part", p, 0.5, devs["M_tail"].current / REPLICA_RATIO,
-               j["M_tail"], count=1),
-        Device("M_in_ref", "tail replica, pair part", p, 0.35, devs["M_tail"].current / REPLICA_RATIO,
-               j["M_in"], count=1),
-        Device("M_sink_ref", "sink reference", n, 0.5, devs["M_sink"].current / REPLICA_RATIO, j["M_sink"],
-               count=1),
-        Device("M_cm_ref", "VBIAS_CM replica", p, 0.5, 2 * devs["M_src"].current / REPLICA, j["M_src"], count=1),
-        Device("M_vref", "voltage reference diode", n, 0.5, REFERENCE_BRANCH, BOOSTER_J, count=BIAS_REFERENCES),
-    ]
+        Device("M_ap_load", "Ap first-stage load", p, 0.5, ap.first / 2, BOOSTER_J, count=4),
+        Device("M_ap_out", "Ap output stage", n, 0.5, ap.output * drive.scale, BOOSTER_J),
+        Device("M_ap_out_load", "Ap output load", p, 0.5, ap.output * drive.scale, load_j),
+        Device("M_an_cg", "An common-gate input", n, 0.5, an.first, AN_CG_J),
+        Device("M_an_cg_load", "An common-gate load", p, 0.5, an.first, AN_LOAD_J),
+        Device("M_an_out", "An output stage", n, 0.5, an.output * drive.scale, BOOSTER_J),
+        Device("M_an_out_load", "An output load", p, 0.5, an.output * drive.scale, load_j))]
+    by = {**devs, **{d.name: d for d in rows}}
+
+    # one tail finger, and the pair part in the whole number of its fingers nearest that current
+    tail, pair = devs["M_tail"], devs["M_in"]
+    tail_ref = replica("M_tail_ref", "tail replica, tail part", tail, 1)
+    pair_ref = replace(replica("M_in_ref", "tail replica, pair part", pair,
+                               _whole(tail_ref.current / (pair.current / pair.fingers))), current=tail_ref.current)
+    rows += [tail_ref, pair_ref]
+
+    sink = devs["M_sink"]
+    rows.append(replica("M_sink_ref", "sink reference", sink, _whole(SINK_REFERENCE / (sink.current / sink.fingers))))
+
+    src, casc = devs["M_src"], devs["M_casc_p"]
+    cm = replica("M_cm_src", "VBIAS_CM replica, source", src, CM_REPLICA_FINGERS)
+    rows += [cm, replace(replica("M_cm_casc", "VBIAS_CM replica, cascode", casc,
+                                 _whole(cm.current / (casc.current / casc.fingers))), current=cm.current)]
+
+    cg = by["M_an_cg"]
+    an_ref = replica("M_an_ref", "An reference, common-gate replica", cg, an_reference_fingers(cg.fingers))
+    rows += [an_ref, replace(replica("M_an_ref_sink", "An reference, sink replica", sink,
+                                     _whole(an_ref.current / (sink.current / sink.fingers))), current=an_ref.current)]
+    load = by["M_an_cg_load"]
+    rows.append(replica("M_an_load_ref", "An common-gate load replica", load, 1))
+    if drive.clamp is not None:
+        rows.append(replica("M_clamp", "An clamp level, cascode replica", devs["M_casc_n"], 1))
+    return rows
+
+
+SINK_REFERENCE = 5e-6     # A, about what the sink reference carries
+BRANCHES = ("M_tail_ref", "M_sink_ref", "M_cm_src", "M_an_ref", "M_an_load_ref", "M_clamp")
+
+
+def bias_branches(rows: list) -> list:
+    """(role, A) of each replica-biased bias branch, one for each device that heads one."""
+    return [(d.role, d.current * d.count) for d in rows if d.name in BRANCHES]

@@ -20,7 +20,7 @@ VGS = (-0.5, 1.26, 0.005)              # sweep of |Vgs|, V
 FINGER_W = 4.0                           # um, inside one model bin of every device at every length
 FINGERS = 2
 STRIP = 0.29                             # um, source and drain strip between gate and diffusion edge
-QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cdd", "capbd")
+QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cdd", "capbd", "css", "capbs")
 
 
 class DeviceError(RuntimeError):
@@ -38,6 +38,7 @@ class Op:
     gm_gds: float
     cgg: float        # F/um
     cdd: float        # F/um, intrinsic plus junction
+    css: float        # F/um, seen at the source with gate and drain held, intrinsic plus junction
 
 
 @dataclass
@@ -54,7 +55,8 @@ class Curve:
     def _rising(self) -> slice:
         """The part of the sweep where the current rises, from leakage up."""
         i = self.data["id"]
-        start = int(np.argmax(i > 1e-12))
+        # A diode conducts backwards at negative Vgs, so its current rises only after its least value.
+        start = max(int(np.argmax(i > 1e-12)), int(np.argmin(i)))
         return slice(start, len(i))
 
     def at_current(self, id_per_um: float) -> Op:
@@ -75,7 +77,7 @@ class Curve:
     def at_vgs(self, vgs: float) -> Op:
         d = {k: float(np.interp(vgs, self.vgs, a)) for k, a in self.data.items()}
         return Op(vgs=vgs, id=d["id"], gm_id=d["gm"] / d["id"], vdsat=d["vdsat"], vth=d["vth"],
-                  gm_gds=d["gm"] / d["gds"], cgg=d["cgg"], cdd=d["cdd"] + d["capbd"])
+                  gm_gds=d["gm"] / d["gds"], cgg=d["cgg"], cdd=d["cdd"] + d["capbd"], css=d["css"] + d["capbs"])
 
     def gm_id_max(self) -> float:
         s = self._rising()
@@ -147,7 +149,7 @@ def parse(text: str, device: str, section: str, temp: float) -> list[Curve]:
                     raise DeviceError(f"{device} {section} {temp:g} C: no column {key}")
                 v = col[key]
                 data[q] = np.abs(v) if q == "id" else v
-            for q in ("id", "gm", "gds", "cgg", "cdd", "capbd"):
+            for q in ("id", "gm", "gds", "cgg", "cdd", "capbd", "css", "capbs"):
                 data[q] = data[q] / w
             curves.append(Curve(device, l, section, temp, mode, sign * col["v-sweep"], data))
     return curves

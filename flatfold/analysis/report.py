@@ -1,12 +1,14 @@
 from __future__ import annotations
 
+import json
 import math
 import re
 import subprocess
+from dataclasses import replace
 from pathlib import Path
 
 from .. import kit as kitmod
-from . import design, devices, equations, sections
+from . import design, devices, equations, replicas, sections
 from .design import POINTS
 
 REFERENCE = {"bits": 14, "rate": 50e6, "span": 2.0, "peak": 1.0, "a0_db": 84.3, "gbw": 257e6}
@@ -28,45 +30,126 @@ def mismatch(root: Path) -> dict:
     return out
 
 
-def evaluate(k: kitmod.Kit, curves: dict) -> dict:
+def cases(s: design.Sizing, rows: list, bal: dict, window: dict, v_incm: dict, curves: dict) -> list:
+    """Each replica against the device it copies, at both their drain voltages, and the diode replicas and
+    the narrow tail replica that they replace."""
+    by = {**s.devices, **{d.name: d for d in rows}}
+
+    def geometry(d):
+        return replicas.Geometry(d.device, d.l, d.finger, d.fingers)
+
+    def case(name, device, replica, bias):
+        d = by[device]
+        return replicas.Case(name, geometry(d), geometry(replica) if isinstance(replica, design.Device)
+                             else geometry(by[replica]), d.current / d.w, bias)
+    tail_vsd = {p: design.VDD - v_incm[p] - window[p][2] for p in POINTS}
+    an_drain = {p: curves[("nfet_01v8_lvt", 0.5, p[0], p[1], "vds300")].at_current(design.BOOSTER_J).vgs
+                for p in POINTS}
+    source = {(*p, f"{v:.2f}"): v - bal["v_source"] for p in POINTS for v in design.SUPPLIES}
+    narrow = replicas.Case("narrow tail replica", replicas.Geometry("pfet_01v8_lvt", 0.5, 5.0, 14),
+                           replicas.Geometry("pfet_01v8_lvt", 0.5, 1.75, 2), 3e-6,
+                           {p: (NARROW_VSD, NARROW_VSD) for p in POINTS})
+    return [
+        narrow,
+        case("tail replica", "M_tail", "M_tail_ref", {p: (v, v) for p, v in tail_vsd.items()}),
+        case("sink reference", "M_sink", "M_sink_ref", {p: (bal["v_fold"], bal["v_fold"]) for p in POINTS}),
+        case("VBIAS_CM replica", "M_src", "M_cm_src", {k: (v, v) for k, v in source.items()}),
+        case("VBIAS_CM diode replica", "M_src", "M_cm_src", {k: (v, replicas.DIODE) for k, v in source.items()}),
+        case("An reference", "M_an_cg", "M_an_ref",
+             {p: (an_drain[p] - bal["v_fold"], replicas.DIODE) for p in POINTS}),
+        case("An common-gate load", "M_an_cg_load", "M_an_load_ref",
+             {p: (design.VDD - an_drain[p], design.VDD - an_drain[p]) for p in POINTS}),
+    ]
+
+
+NARROW_VSD = 0.5      # V, both drains of the review's narrow tail replica
+
+
+def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     avt = mismatch(k.root)
     labels = {s: sections.label(k.root, s) for s in sections.SECTIONS}
     said = sections.header(k.root / "libs.tech" / "combined" / "sky130.lib.spice")
     s = design.size(curves, avt)
     devs = s.devices
-    bal = design.balance(curves, devs, avt, design.REPLICA)
-    rows = design.window_of(curves, devs, bal["v_fold"])
+    bst = s.boosters
+    support = design.support(s, bst)
+    found = design.finger_mismatches([*devs.values(), *support])
+    if found:
+        raise equations.AnalysisError("replicas off their devices' fingers: " + "; ".join(found))
+    full = {**devs, "M_an_cg": next(d for d in support if d.name == "M_an_cg")}
+    design.fold_balance(devs, s.i_an)
+    ap_in = next(d for d in support if d.name == "M_ap_in")
+    an_cg = full["M_an_cg"]
+    spread = {"top": design.reference_spread(avt, ap_in, None), "bottom": design.reference_spread(avt, None, an_cg)}
+
+    # replicas against their devices
+    first = design.balance(curves, devs, s.error)
+    rows = design.window_of(curves, devs, first["v_fold"])
     vin = design.vincm(rows)
     v_incm = design.replica_vincm(rows, vin)
+    sims = replicas.run(k, out / "replicas", cases(s, support, first, rows, v_incm, curves))
+    at = {p: f"{design.VDD:.2f}" for p in POINTS}
+    ratio = {"tail": {p: sims["tail replica"][p].ratio for p in POINTS},
+             "sink": {p: sims["sink reference"][p].ratio for p in POINTS},
+             "replica": {p: sims["VBIAS_CM replica"][(*p, at[p])].ratio for p in POINTS},
+             "an": {p: sims["An common-gate load"][p].ratio for p in POINTS}}
+    error = design.cm_error_term(curves, devs, avt, ratio, spread["top"] / 3, spread["bottom"] / 3)
+    bal = design.balance(curves, devs, error)
+    cm = {}
+    for v in design.SUPPLIES:
+        r = {**ratio, "replica": {p: sims["VBIAS_CM replica"][(*p, f"{v:.2f}")].ratio for p in POINTS}}
+        shift = design.cm_shift(curves, devs, r)
+        for p in POINTS:
+            cm[(*p, v)] = (shift[p], -sims["VBIAS_CM diode replica"][(*p, f"{v:.2f}")].dv)
+    systematic = {p: {"fold": -sims["An reference"][p].dv} for p in POINTS}
+    refs = design.references(curves, devs, bal, spread, systematic)
 
     settle = {p: design.settle_at(curves, devs, p, s.cs)[0] for p in POINTS}
-    pole = {p: design.poles(curves, devs, p, s.cs) for p in POINTS}
+    steps = {p: design.step_at(curves, devs, bst, design.DRIVE, p, settle[p].slew, bal, s.load_j)
+             for p in POINTS}
+    options = {o.name: option(curves, s, o, bal, avt) for o in design.OPTIONS}
+    pole = {p: design.poles(curves, full, p, s.cs) for p in POINTS}
     noise = {p: design.noise_at(curves, devs, p, s.cs) for p in POINTS}
     gains = {p: design.gain(curves, devs, p) for p in POINTS}
-
-    # boosters at the geometric centre of the narrowest window
-    spans = {p: pole[p]["fold"] / (pole[p]["beta"] * pole[p]["ugf"]) for p in POINTS}
-    narrow, _ = design.worst(spans, min)
-    pn = pole[narrow]
-    w_booster = math.sqrt(pn["beta"] * pn["ugf"] * pn["fold"])
-    loads = {"Ap": devs["M_casc_p"].op(curves, narrow).cgg * devs["M_casc_p"].w,
-             "An": devs["M_casc_n"].op(curves, narrow).cgg * devs["M_casc_n"].w}
-    boosters = {n: design.booster(curves, loads[n], w_booster, b) for n, b in (("Ap", 2), ("An", 1))}
-    alloc = design.allocation(curves, s, boosters)
+    speed = design.booster_speed(curves)
+    windows = {p: equations.window(x["ugf"], x["beta"], bst["w_booster"] * speed[p], x["fold"])
+               for p, x in pole.items()}
+    alloc = design.allocation(curves, s, bst, design.bias_branches(support))
     load_j = design.load_density(curves, devs, bal["v_source"], bal["v_fold"])
-    if load_j is None:
-        raise equations.AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
-    support = design.support(s, boosters, load_j)
+    if load_j is None or load_j < s.load_j:
+        raise equations.AnalysisError(f"the boosters' PMOS loads do not fit at {s.load_j * 1e6:g} uA/um once "
+                                      "the replicas' ratio errors are in the headroom")
     for d in [*devs.values(), *support]:
-        f = design.fingered(d)
-        k.check_size(d.device, f.finger, d.l)
-    return {"curves": curves, "labels": labels, "header": said, "avt": avt, "sizing": s, "balance": bal, "window": rows, "vincm": vin,
-            "v_incm": v_incm, "tail": design.tail_spread(curves, devs, rows, v_incm),
+        k.check_drawn(d.device, d.finger, d.l)
+    return {"curves": curves, "labels": labels, "header": said, "avt": avt, "sizing": s, "balance": bal,
+            "window": rows, "vincm": vin, "v_incm": v_incm, "sims": sims, "ratio": ratio, "cm": cm,
+            "spread": spread, "refs": refs, "outside": design.outside(refs),
+            "tail": design.tail_spread(curves, devs, rows, v_incm),
             "boosters": design.booster_ranges(curves, devs, bal["v_source"], bal["v_fold"]),
-            "settle": settle, "poles": pole, "noise": noise, "gain": gains, "narrow": narrow,
-            "w_booster": w_booster, "loads": loads, "allocation": alloc, "booster": boosters,
-            "load_j": load_j, "support": support,
-            "window10": equations.window(pn["ugf"], pn["beta"], w_booster, pn["fold"])}
+            "settle": settle, "steps": steps, "options": options, "poles": pole, "noise": noise,
+            "gain": gains, "bst": bst, "windows": windows, "allocation": alloc, "load_j": load_j,
+            "support": support, "full": full}
+
+
+def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict, avt: dict) -> dict:
+    """One way of carrying a full step at the sizing's Ip: its worst cascode current, booster excursions,
+    recovery and settling, and its current."""
+    ib = design.ib_for(drive, s.ip)
+    j = design.densities(s.devices)
+    devs = design.fingered_core(design.core(s.ip, ib, j, s.i_an))
+    bst = design.boosters_for(curves, {**devs, "M_an_cg": design.Device(
+        "M_an_cg", "", "nfet_01v8_lvt", 0.5, s.i_an, design.AN_CG_J)}, s.cs)
+    bst["boosters"]["An"] = replace(bst["boosters"]["An"], first=s.i_an)
+    rows = {}
+    for p in POINTS:
+        t = design.settle_at(curves, devs, p, s.cs)[0]
+        st = design.step_at(curves, devs, bst, drive, p, t.slew, bal, s.load_j)
+        rows[p] = (st, t.total + st.recovery)
+    trial = design.Sizing(ip=s.ip, ib=ib, cs=s.cs, i_an=s.i_an, devices=devs, boosters=bst, load_j=s.load_j)
+    alloc = design.allocation(curves, trial, bst, design.bias_branches(design.support(trial, bst, drive)), drive)
+    return {"rows": rows, "ib": ib, "allocation": alloc,
+            "fits": not any(st.cut for st, _ in rows.values()) and max(t for _, t in rows.values()) <= design.SETTLE
+            and not alloc["over"]}
 
 
 # TEXT
@@ -134,7 +217,6 @@ def render(r: dict, run: str) -> str:
     # OUR CASE
     ours = equations.splits(OURS["rate"], OURS["bits"])
     a0_ours = equations.a0_required(OURS["bits"], OURS["span"], OURS["peak"])
-    settle_worst, t_worst = design.worst({p: x.total for p, x in r["settle"].items()})
     beta_low = min(x["beta"] for x in r["poles"].values())
     a0_bind = 2 ** 11 / beta_low
     gm_id_low = min(devs["M_in"].op(r["curves"], p).gm_id for p in POINTS)
@@ -152,10 +234,7 @@ def render(r: dict, run: str) -> str:
           f"{ugf_target / 1e6:.0f} MHz (the ugf row's floor is 100 MHz), and it slews at "
           f"{2 * 2 * math.pi * ugf_target / gm_id_low * 1e-6:.0f} V/us differential (the stretch goal is "
           "100 V/us).",
-          f"- The sized design takes {t_worst * 1e9:.1f} ns at {_pt(settle_worst)}, "
-          f"{r['settle'][settle_worst].slew * 1e9:.1f} ns of slewing at "
-          f"{r['settle'][settle_worst].rate * 2e-6:.0f} V/us differential and "
-          f"{r['settle'][settle_worst].linear * 1e9:.1f} ns of linear settling.", ""]
+          "- The boosters' recovery after the step adds to slewing and linear settling (the full step below).", ""]
 
     # SECTIONS
     L += ["## Model sections", "",
@@ -194,39 +273,94 @@ def render(r: dict, run: str) -> str:
                          "Cgg (fF/um)", "Cdd (fF/um)"], rows)
 
     # SIZING
-    L += ["## First sizing", "",
-          "We size the stacks first. Of the densities 0.05 to 2 uA/um for each of the four stack devices, we take "
+    sup = r["support"]
+    L += ["## Sizing", "",
+          "We size the stacks first. Of the densities 0.05 to 1 uA/um for each of the four stack devices, we take "
           "the set that keeps a margin at 1.14 V and puts the lower of the folding and source poles highest at "
-          "its worst point. Then the pair's density and current are the least that settle in "
-          "18 ns at every point, with Cs chosen from the noise budget below, and the tail's density is the "
-          "highest that leaves the pair a 100 mV window at every point. Ib equals Ip, the least branch current "
-          "that keeps the NMOS cascode conducting while the pair steers its whole tail.", ""]
+          "its worst point. The source node is not in the differential path, but it sits inside Ap's loop, and "
+          "narrower PMOS cascodes are a lighter load for Ap. Then the pair's density and current are the least "
+          "whose slewing, linear settling and booster recovery fit in 18 ns at every point, with Cs from the "
+          "noise budget below, and the tail's density is the highest that leaves the pair a 100 mV window at "
+          "every point. The boosters, Ib and the recovery follow the pair current, so we repeat until the pair "
+          "current and An's current stop moving.", "",
+          f"Every finger is {design.FINGER_MIN:g} to {design.FINGER_MAX:g} um wide, in the model bin of the "
+          f"sweeps' {devices.FINGER_W:g} um fingers, on the {design.GRID:g} um step that Magic's generator draws "
+          "exactly. Each replica and reference is a whole number of fingers of the device that it copies, named "
+          "in the last column.", ""]
     rows = []
-    for d in [*devs.values(), *r["support"]]:
-        n = d.name
-        f = design.fingered(d)
-        rows.append((n, d.role, d.device, f"{f.w:.2f}", f"{d.l:g}", f"{f.fingers} x {f.finger:g}",
-                     f"{d.current * 1e6:.1f}", d.count))
-    L += _table(["device", "role", "type", "W (um)", "L (um)", "fingers x W", "I (uA)", "count"], rows)
-    L += [f"Ip = {s.ip * 1e6:.0f} uA a side, Ib = {s.ib * 1e6:.0f} uA and Cs = {s.cs * 1e12:.2f} pF a side. The "
-          "booster and bias devices take the currents of the allocation below, booster devices at "
-          f"{design.BOOSTER_J * 1e6:g} uA/um and their PMOS loads at {r['load_j'] * 1e6:g} uA/um, the density "
-          "at which the boosters' outputs fit. Replicas and references copy the density of the device they "
-          "stand for.", "",
+    for d in [*devs.values(), *sup]:
+        rows.append((d.name, d.role, d.device, f"{d.w:.2f}", f"{d.l:g}", f"{d.fingers} x {d.finger:g}",
+                     f"{d.current * 1e6:.2f}", d.count, d.copies))
+    L += _table(["device", "role", "type", "W (um)", "L (um)", "fingers x W", "I (uA)", "count", "copies"], rows)
+    L += [f"Ip = {s.ip * 1e6:.1f} uA a side, Ib = {s.ib * 1e6:.1f} uA, An's common-gate current "
+          f"{s.i_an * 1e6:.2f} uA into each folding node, and Cs = {s.cs * 1e12:.2f} pF a side. Each sink carries "
+          f"Ip + Ib + I_an = {devs['M_sink'].current * 1e6:.2f} uA, and the folding node leaves the NMOS cascode "
+          f"{design.fold_balance(devs, s.i_an) * 1e6:.2f} uA, its own Ib. Booster devices are at "
+          f"{design.BOOSTER_J * 1e6:g} uA/um and their PMOS loads at {s.load_j * 1e6:g} uA/um, the highest "
+          f"density at which the boosters' outputs fit. Ap's input pair is at {design.AP_IN_J * 1e6:g} uA/um and "
+          f"An's common-gate input at {design.AN_CG_J * 1e6:g} uA/um, for their offsets.", "",
           f"The pair's gate area sets its offset. {r['avt']['pfet_01v8_lvt'] * 1e3:.2f} mV um over the root of "
           f"{devs['M_in'].w * devs['M_in'].l:.1f} um2, for the two sides, is "
           f"{r['avt']['pfet_01v8_lvt'] * 1e3 * math.sqrt(2 / (devs['M_in'].w * devs['M_in'].l)):.2f} mV sigma "
           "against the 2 mV stretch goal.", ""]
 
+    # REPLICAS
+    sims = r["sims"]
+    narrow = {p: sims["narrow tail replica"][p].ratio for p in POINTS}
+    (nlo_p, nlo), (nhi_p, nhi) = design.worst(narrow, min), design.worst(narrow)
+    L += ["## Replicas", "",
+          "Each replica is simulated against the device that it copies, at the drain voltage that each sees, in "
+          "one ngspice run a section with the gates shared. The ratio is the device's current over the width "
+          "ratio times the replica's.", "",
+          f"A replica of narrower fingers lands in another model bin. The first sizing's tail replica, 2 x 1.75 um "
+          f"against the tail's 14 x 5 um at L 0.5 um, both drains at {NARROW_VSD:g} V, gives the tail "
+          f"{narrow[('tt', 27.0)]:.3f} of its current at {_pt(('tt', 27.0))}, and {nlo:.3f} (at {_pt(nlo_p)}) to "
+          f"{nhi:.3f} (at {_pt(nhi_p)}) over the points.", "",
+          "A replica of the same finger is exact at tt but not at the other sections. The kit's corner shift of "
+          "the threshold scales with the instance's total width, not its width per finger, so a replica of a few "
+          "fingers takes another shift than its device of many. The ratios of the sizing's replicas:", ""]
+    names = ("tail replica", "sink reference", "VBIAS_CM replica", "An common-gate load")
+    rows = []
+    for p in POINTS:
+        key = {"VBIAS_CM replica": (*p, f"{design.VDD:.2f}")}
+        rows.append((p[0], f"{p[1]:g}", f"{narrow[p]:.3f}",
+                     *(f"{sims[n][key.get(n, p)].ratio:.3f}" for n in names)))
+    L += _table(["section", "T (C)", "narrow tail replica", *names], rows)
+
+    # COMMON MODE
+    cm = r["cm"]
+    new_p, new_v = design.worst({k: abs(v[0]) for k, v in cm.items()})
+    old_lo_p, old_lo = design.worst({k: v[1] for k, v in cm.items()}, min)
+    old_hi_p, old_hi = design.worst({k: v[1] for k, v in cm.items()})
+    beyond = sum(1 for v in cm.values() if abs(v[1]) > design.CM_SYSTEMATIC)
+    L += ["## Output common mode", "",
+          "In steady state the output common mode is VCM + CMC - VBIAS_CM. The CMFB sets CMC where the sources "
+          f"carry what the folding node leaves them, at their drains' {bal['v_source']:.3f} V. VBIAS_CM comes from a replica of "
+          f"one source of {design.CM_REPLICA_FINGERS} fingers and its cascode, with its inner node held at the "
+          "same voltage. What remains is the ratio error of the sink reference, the tail replica, An's load "
+          "replica and the VBIAS_CM replica, over gm/Id of the sources. A diode replica instead sees its Vsg "
+          "as Vsd, and misses by the sources' Vgs change with Vsd.", ""]
+    rows = []
+    for p in POINTS:
+        rows.append((p[0], f"{p[1]:g}", *(f"{cm[(*p, v)][i] * 1e3:+.1f}" for i in (0, 1) for v in design.SUPPLIES)))
+    L += _table(["section", "T (C)", "replica at 1.14 V (mV)", "replica at 1.26 V (mV)", "diode at 1.14 V (mV)",
+                 "diode at 1.26 V (mV)"], rows)
+    L += [f"The replica leaves at most {new_v * 1e3:.1f} mV (at {_pt(new_p[:2])} {new_p[2]:g} V). The diode "
+          f"replica gives {old_lo * 1e3:+.1f} mV at {_pt(old_lo_p[:2])} {old_lo_p[2]:g} V and "
+          f"{old_hi * 1e3:+.1f} mV at {_pt(old_hi_p[:2])} {old_hi_p[2]:g} V, {beyond} of 30 points beyond 20 mV. "
+          "A simulation of the first sizing's whole circuit gave -32.0 mV at sf -40 C 1.14 V and +30.4 mV at "
+          "fs 125 C 1.26 V.", ""]
+
     # HEADROOM
     top, bottom = bal["top"], bal["bottom"]
     L += ["## Headroom at 1.14 V", "",
           "Each device needs Vds >= Vdsat + 50 mV at every point. The output common-mode error is taken off "
-          f"both stacks. It is 20 mV of the output_cm_error row plus 3 sigma of the VBIAS_CM replica's mismatch "
-          f"against the CMC-controlled sources, {bal['sigma'] * 1e3:.2f} mV sigma from the kit's coefficient "
-          f"{r['avt']['pfet_01v8_lvt'] * 1e3:.2f} mV um with a replica of 1/{design.REPLICA:g} of their width, "
-          f"{bal['cm_error'] * 1e3:.1f} mV in all. The top stack is judged at the high output "
-          f"VCM + 0.25 V + error, the bottom stack at the low output VCM - 0.25 V - error.", "",
+          f"both stacks, {bal['cm_error'] * 1e3:.1f} mV in all: the 20 mV of the output_cm_error row, the "
+          f"replicas' worst ratio error above ({new_v * 1e3:.1f} mV, with {design.CM_RATIO * 1e3:g} mV allowed "
+          "while sizing), and 3 sigma of the VBIAS_CM replica's mismatch against the sources, of Ap's offset "
+          "through gm/gds of the sources and of An's through gm/gds of the sinks, from the kit's coefficients. "
+          "The top stack is judged at the high "
+          "output VCM + 0.25 V + error, the bottom stack at the low output VCM - 0.25 V - error.", "",
           f"VCM = {bal['vcm']:.3f} V gives both stacks equal margin. The inner nodes are held at one voltage "
           f"for every corner, the PMOS sources' drains at {bal['v_source']:.3f} V (Ap's reference) and the "
           f"folding nodes at {bal['v_fold']:.3f} V (An's).", "",
@@ -237,7 +371,7 @@ def render(r: dict, run: str) -> str:
     for st in (top, bottom):
         rows.append((st.name, _mv(st.available), f"{st.outer.device}, {_mv(st.outer.vdsat)} at {_pt(st.outer.point)}",
                      f"{st.cascode.device}, {_mv(st.cascode.vdsat)} at {_pt(st.cascode.point)}",
-                     _mv(st.margin), "short" if st.short else "fits"))
+                     f"{st.margin * 1e3:.1f}", "short" if st.short else "fits"))
     L += _table(["stack", "Vds available (mV)", "outer Vdsat, worst point", "cascode Vdsat, worst point",
                  "margin each (mV)", "verdict"], rows)
     rows = []
@@ -251,6 +385,38 @@ def render(r: dict, run: str) -> str:
     L += ["At each point, Vdsat and the margin left over Vdsat + 50 mV (mV):", ""]
     L += _table(["section", "T (C)", "M_src", "M_casc_p", "M_casc_n", "M_sink", "M_src margin",
                  "M_casc_p margin", "M_casc_n margin", "M_sink margin"], rows)
+
+    # REFERENCES
+    sp = r["spread"]
+    L += ["## Inner-node references", "",
+          "Each inner node must sit inside a band at each point: the folding node between the sink's Vdsat + "
+          "50 mV and the low output less the NMOS cascode's, the sources' drains between the high output plus "
+          "the PMOS cascode's Vdsat + 50 mV and VDD less the source's. An holds the folding node at its "
+          "reference gate voltage less the Vgs of its common-gate input, so An's reference is that voltage made "
+          "with a replica of the common-gate device, a quarter of its fingers, over a replica of the sink. The "
+          "replica is a diode, so it sees another Vds than An's input, which shifts the node by the Vgs "
+          "difference that the replica runs give. Ap compares the sources' drains with its reference directly.", "",
+          f"The spread is 3 sigma from the kit's coefficients: {sp['bottom'] * 1e3:.1f} mV for An (its "
+          f"common-gate input against its replica) and {sp['top'] * 1e3:.1f} mV for Ap (its input pair). Both "
+          f"targets, {bal['v_source']:.3f} V and {bal['v_fold']:.3f} V as the headroom sets them, are taken as "
+          "exact here. The circuit that makes them is the schematic's.", ""]
+    rows = []
+    for p in POINTS:
+        f, v = r["refs"][p]["fold"], r["refs"][p]["source"]
+        rows.append((p[0], f"{p[1]:g}", f"{f[0]:.3f} to {f[1]:.3f}", f"{f[2]:.4f} +- {f[3] * 1e3:.1f} mV",
+                     f"{v[0]:.3f} to {v[1]:.3f}", f"{v[2]:.4f} +- {v[3] * 1e3:.1f} mV"))
+    L += _table(["section", "T (C)", "folding node band (V)", "An's reference (V)", "source node band (V)",
+                 "Ap's reference (V)"], rows)
+    if r["outside"]:
+        L += ["The references leave their bands at these points, by:", ""]
+        L += _table(["point", "node", "beyond the band (mV)"],
+                    [(_pt(p), "folding node" if n == "fold" else "source node", f"{by * 1e3:.1f}")
+                     for p, n, by in r["outside"]])
+        L += ["The bands are a few mV wide at 125 C, narrower than the spread that the inputs' mismatch "
+              "alone gives. Closing them needs more headroom than 1.14 V leaves the stacks, or larger booster "
+              "inputs, whose capacitance lowers the folding pole.", ""]
+    else:
+        L += ["Both references stay inside their bands at every point.", ""]
 
     # WINDOW
     vin = r["vincm"]
@@ -272,17 +438,72 @@ def render(r: dict, run: str) -> str:
               f"keeps at least that much to either edge. The narrowest window is at {_pt(vin['narrow_point'])}, "
               f"and VINCM runs from {min(r['v_incm'].values()):.3f} to {max(r['v_incm'].values()):.3f} V over the "
               "points.", ""]
-
-    # TAIL
     spread = r["tail"]
     lo_p, lo = design.worst(spread, min)
     hi_p, hi = design.worst(spread)
-    L += ["## Tail current", "",
-          f"A plain mirror from a diode would give the tail {lo:.2f} (at {_pt(lo_p)}) to {hi:.2f} (at {_pt(hi_p)}) "
-          "times its reference, because the tail's Vsd differs from the diode's. We bias the tail from a replica "
-          "of the tail and pair at the same VINCM, so the tail and its reference see the same Vsd and the ratio "
-          "is their width ratio at every point. The same holds for the sinks, whose reference device sits at "
-          "the folding-node voltage.", ""]
+    L += [f"A plain mirror from a diode would give the tail {lo:.2f} (at {_pt(lo_p)}) to {hi:.2f} (at {_pt(hi_p)}) "
+          "times its reference, because the tail's Vsd differs from the diode's. The tail replica sees the "
+          "tail's Vsd at every point, and the sink reference the folding node's.", ""]
+
+    # STEP
+    steps = r["steps"]
+    rec_p, rec = design.worst({p: x.recovery for p, x in steps.items()})
+    L += ["## The folding node and the full step", "",
+          "Each folding node takes the pair's current, An's common-gate current and the NMOS cascode's, and its "
+          "sink carries all three. In a 1 V differential step the pair steers its whole tail into one folding "
+          "node. That side's NMOS cascode is left Ib - Ip, and the other side's Ib + Ip. The PMOS cascodes keep "
+          "Ib, since their sources' gates sit on CMC. An's output follows the NMOS cascode's Vgs at each "
+          "current, and Ap's output the PMOS cascode's Vgs as its Vsd crosses the output swing.", "",
+          "A class-A output stage pulls one way with its bias current and the other way hard. After slewing, "
+          "each booster output returns at its slower rate, and that recovery adds to slewing and linear "
+          "settling. We tried these ways of carrying the step, each at the sizing's Ip:", ""]
+    rows = []
+    for name, o in r["options"].items():
+        worst_t = max(t for _, t in o["rows"].values())
+        receive = min(st.receive for st, _ in o["rows"].values())
+        rec_o = max(st.recovery for st, _ in o["rows"].values())
+        rows.append((name, f"{o['ib'] * 1e6:.1f}", f"{receive * 1e6:.1f}", f"{rec_o * 1e9:.1f}",
+                     f"{worst_t * 1e9:.1f}", f"{o['allocation']['total'] * 1e6:.0f}",
+                     "yes" if o["fits"] else "no"))
+    L += _table(["option", "Ib (uA)", "receiving cascode, least (uA)", "recovery, worst (ns)",
+                 "settling, worst (ns)", "current, worst (uA)", "fits"], rows)
+    settles = {n: o["allocation"]["total"] for n, o in r["options"].items()
+               if not any(st.cut for st, _ in o["rows"].values())
+               and round(max(t for _, t in o["rows"].values()) * 1e12) <= round(design.SETTLE * 1e12)}
+    cheapest = min(settles, key=settles.get) if settles else None
+    L += [f"We take {design.DRIVE.name}. Each booster's output stage drives both ways, so neither has a slow "
+          f"direction, and Ib leaves the receiving cascode {design.DRIVE.keep * 100:g}% of Ib, so that it keeps "
+          "conducting. "
+          + ("No option settles in 18 ns with every cascode conducting." if cheapest is None else
+             ("It is " if cheapest == design.DRIVE.name else f"The cheapest that settles is {cheapest}, not it. ")
+             + ("the cheapest option that settles in 18 ns with every cascode conducting"
+                if cheapest == design.DRIVE.name else "")
+             + (", and it fits inside 600 uA." if r["options"][cheapest]["fits"] else
+                ", but it needs more than the 600 uA of the current row." if cheapest == design.DRIVE.name
+                else "")), ""]
+    rows = []
+    for p in POINTS:
+        x = steps[p]
+        rows.append((p[0], f"{p[1]:g}", f"{x.receive * 1e6:.1f} to {x.lose * 1e6:.1f}", f"{x.p_cascode * 1e6:.1f}",
+                     f"-{x.an_down * 1e3:.0f} / +{x.an_up * 1e3:.0f}", f"{x.ap_move * 1e3:.0f}",
+                     f"{x.recovery * 1e9:.2f}", "cut off" if x.cut else "conducts"))
+    L += ["With that choice, at each point:", ""]
+    L += _table(["section", "T (C)", "NMOS cascode (uA)", "PMOS cascode (uA)", "An output (mV)",
+                 "Ap output (mV)", "recovery (ns)", "receiving cascode"], rows)
+
+    # SETTLING
+    total = {p: r["settle"][p].total + steps[p].recovery for p in POINTS}
+    tp, tw = design.worst(total)
+    x = r["settle"][tp]
+    L += ["## Settling", "",
+          "Slewing, then single-pole settling to 0.5 mV, then the boosters' recovery, against 18 ns:", ""]
+    L += _table(["section", "T (C)", "slewing (ns)", "linear (ns)", "recovery (ns)", "total (ns)"],
+                [(p[0], f"{p[1]:g}", f"{r['settle'][p].slew * 1e9:.2f}", f"{r['settle'][p].linear * 1e9:.2f}",
+                  f"{steps[p].recovery * 1e9:.2f}", f"{total[p] * 1e9:.2f}") for p in POINTS])
+    L += [f"The worst is {tw * 1e9:.1f} ns at {_pt(tp)}, {x.slew * 1e9:.1f} ns of slewing at "
+          f"{x.rate * 2e-6:.0f} V/us differential, {x.linear * 1e9:.1f} ns of linear settling and "
+          f"{steps[tp].recovery * 1e9:.2f} ns of recovery, "
+          + ("inside" if round(tw * 1e12) <= round(design.SETTLE * 1e12) else "over") + " the 18 ns.", ""]
 
     # BOOSTERS
     b = r["boosters"]
@@ -293,12 +514,9 @@ def render(r: dict, run: str) -> str:
         return lo, pl, hi, ph
     ap_out, an_out, ap_pair = span("ap_out"), span("an_out"), span("ap_pair")
     lvt, nvt, cg = span("an_pair_lvt"), span("an_pair_nvt"), span("an_common_gate")
-    head = design.output_room(b)
-    hpt, hmin = design.worst(head, min)
     L += ["## Boosters", "",
           f"Ap senses the PMOS sources' drains at {bal['v_source']:.3f} V and drives the PMOS cascode gates. An "
-          f"senses the folding nodes at {bal['v_fold']:.3f} V and drives the NMOS cascode gates. Booster devices "
-          f"are at {design.BOOSTER_J * 1e6:g} uA/um and L 0.5 um.", ""]
+          f"senses the folding nodes at {bal['v_fold']:.3f} V and drives the NMOS cascode gates.", ""]
     rows = [("Ap output, PMOS cascode gate", f"{ap_out[0]:.3f} at {_pt(ap_out[1])}",
              f"{ap_out[2]:.3f} at {_pt(ap_out[3])}"),
             ("An output, NMOS cascode gate", f"{an_out[0]:.3f} at {_pt(an_out[1])}",
@@ -311,12 +529,7 @@ def render(r: dict, run: str) -> str:
             ("An common-gate input, nfet_01v8_lvt, drain margin", f"{_mv(cg[0])} mV at {_pt(cg[1])}",
              f"{_mv(cg[2])} mV")]
     L += _table(["node or device", "lowest", "highest"], rows)
-    fit = design.load_density(r["curves"], devs, bal["v_source"], bal["v_fold"])
-    L += [f"- With its PMOS load at {design.BOOSTER_J * 1e6:g} uA/um, an output stage reaches within Vdsat + 50 mV "
-          f"of each rail. The cascode gates keep {_mv(hmin)} mV from those limits at worst ({_pt(hpt)}), so "
-          + ("both outputs fit." if hmin >= 0 else
-             ("the outputs do not fit there. " + (f"Loads at {fit * 1e6:g} uA/um fit at every point." if fit
-                                                  else "No load density fits at every point."))),
+    L += [f"- The boosters' PMOS loads fit at up to {r['load_j'] * 1e6:g} uA/um, and we use {s.load_j * 1e6:g}.",
           "- Ap's NMOS input pair " + ("fits." if ap_pair[0] >= 0 else "is short."),
           "- An sensing the folding node at a gate needs nfet_03v3_nvt. nfet_01v8_lvt is "
           + ("short" if lvt[0] < 0 else "not short") + " and nfet_03v3_nvt " + ("fits." if nvt[0] >= 0 else "is short too."),
@@ -326,17 +539,27 @@ def render(r: dict, run: str) -> str:
 
     # CURRENT
     a = r["allocation"]
+    bst = r["bst"]
     L += ["## Current", "",
-          "The core and its replica branches follow IREF by width ratios at every point. The booster and "
-          "voltage-reference branches come from plain mirrors, which we scale by their drift at each point.", "",
+          "The core, An's common-gate loads and the replica branches follow IREF by width ratios at every point. "
+          "The other booster branches and the targets come from plain mirrors, which we scale by their drift at "
+          "each point.", "",
           f"Each booster is compensated at its load, the cascode gates it drives, with a first stage of gain "
           f"{design.BOOSTER_GAIN1:g}. Its output stage's gm is w_b C_load / {design.BOOSTER_GAIN1:g}, and the first "
           f"stage keeps the node between the stages, loaded by the output device, at three times w_b. The boosters "
-          f"sit at w_b = {r['w_booster'] / 1e6:.0f} MHz. Ap's first stage is a differential pair of two "
-          f"branches, and An's is one common-gate device.", ""]
+          f"are sized for w_b = {bst['w_booster'] / 1e6:.0f} MHz at the booster devices' lowest gm/Id, "
+          f"{design.WINDOW_LOW:g} times beta w_u at the point that needs most. Ap's first stage is a differential "
+          "pair of two branches, and An's is one common-gate device. An's pull-up is driven through a level "
+          "shifter that costs one more output-stage current.", "",
+          "The node between the stages carries the first stage's own drains too, which this estimate leaves out. "
+          f"At {design.BOOSTER_J * 1e6:g} uA/um they alone are {design.self_load(r['curves'], bst['w_booster']):.2f} "
+          "times what the node may carry at three times w_b with that gain"
+          + (", so the node cannot reach it at any first-stage current. The booster's own bench decides its "
+             "first stage." if design.self_load(r["curves"], bst["w_booster"]) >= 1 else
+             ", and the first stage needs that much more current."), ""]
     L += _table(["booster", "C_load (fF)", "output stage (uA)", "first stage (uA)", "DC gain (dB)"],
-                [(n, f"{r['loads'][n] * 1e15:.0f}", f"{x.output * 1e6:.1f}", f"{x.first * 1e6:.1f}",
-                  f"{x.gain_db:.1f}") for n, x in r["booster"].items()])
+                [(n, f"{bst['loads'][n] * 1e15:.0f}", f"{x.output * 1e6:.2f}", f"{x.first * 1e6:.2f}",
+                  f"{x.gain_db:.1f}") for n, x in bst["boosters"].items()])
     drift = a["drift"][a["point"]]
     L += _table(["block", "branch", "I (uA)", "at the worst point (uA)"],
                 [(blk, name, f"{i * 1e6:.1f}", f"{i * (drift if plain else 1) * 1e6:.1f}")
@@ -369,32 +592,36 @@ def render(r: dict, run: str) -> str:
     # POLES
     rows = []
     for p, x in r["poles"].items():
+        w = r["windows"][p]
         rows.append((p[0], f"{p[1]:g}", f"{x['ugf'] / 1e6:.0f}", f"{x['ugf_open'] / 1e6:.0f}",
                      f"{x['c_out'] * 1e15:.0f}", f"{x['c_fold'] * 1e15:.0f}", f"{x['fold'] / 1e6:.0f}",
-                     f"{x['c_source'] * 1e15:.0f}", f"{x['source'] / 1e6:.0f}", f"{x['source'] / x['ugf']:.1f}",
-                     f"{x['pm_open']:.0f}"))
+                     f"{x['source'] / 1e6:.0f}", f"{x['pm_open']:.0f}", f"{x['pm_both']:.0f}",
+                     f"{w.low:.2f}", f"{w.high:.2f}"))
     L += ["## Poles and Eq. (10)", "",
           "In each half circuit the output carries 1 pF, Cc and Cr of 0.1 pF each (planned), Cs in series with the "
-          "pair's input, and the cascodes' drains. The folding node carries the pair's and the sink's drains "
-          "and the NMOS cascode's gate. The node between each PMOS source and its cascode carries the source's "
-          "drain and the cascode's gate. ugf is in the hold configuration, and with the open-loop bench's load "
-          "(no Cs).", ""]
+          "pair's input, and the cascodes' drains. The folding node carries the pair's and the sink's drains, "
+          "the NMOS cascode's source and An's common-gate input's source. ugf is in the hold configuration, and with the "
+          "open-loop bench's load (no Cs).", "",
+          "The PMOS sources' gates sit on CMC, so the node between each source and its cascode carries no "
+          "differential signal current. The phase margin counts the folding pole alone. The source pole and the "
+          "margin that counting it would give are shown beside it. Eq. (10) takes each point's booster "
+          "unity-gain frequency, which rises with its devices' gm/Id, and the folding pole as w_p2.", ""]
     L += _table(["section", "T (C)", "ugf (MHz)", "ugf open loop (MHz)", "C_out (fF)", "C_fold (fF)",
-                 "folding pole (MHz)", "C_source (fF)", "source pole (MHz)", "source pole / ugf",
-                 "phase margin (deg)"], rows)
-    w = r["window10"]
+                 "folding pole (MHz)", "source pole (MHz)", "phase margin (deg)", "with the source pole (deg)",
+                 "window.low", "window.high"], rows)
     ppt, pm = design.worst({p: x["pm_open"] for p, x in r["poles"].items()}, min)
-    L += ["The phase margin column takes the open-loop ugf against the folding and source poles alone, before "
-          f"the boosters' doublets. It is lowest at {_pt(ppt)}, {pm:.0f} deg, "
-          + ("inside" if pm >= 60 else "short of") + " the 60 deg of the phase_margin row.", "",
-          f"Eq. (10) at {_pt(r['narrow'])}, the narrowest window, with w_p2 the folding pole and the boosters at "
-          f"{r['w_booster'] / 1e6:.0f} MHz, the geometric centre, gives window.low = {w.low:.2f} and "
-          f"window.high = {w.high:.2f}.", ""]
+    wl = design.worst({p: w.low for p, w in r["windows"].items()}, min)
+    wh = design.worst({p: w.high for p, w in r["windows"].items()}, min)
+    L += [f"The phase margin, before the boosters' doublets, is lowest at {_pt(ppt)}, {pm:.0f} deg, "
+          + ("inside" if pm >= 60 else "short of") + " the 60 deg of the phase_margin row. Eq. (10) is tightest "
+          f"at {_pt(wl[0])} on its low side, {wl[1]:.2f}, and at {_pt(wh[0])} on its high side, {wh[1]:.2f}.", ""]
 
     # GAIN
+    beta_low = min(x["beta"] for x in r["poles"].values())
+    a0_bind = 2 ** 11 / beta_low
     gpt, g = design.worst({p: x["a0"] for p, x in r["gain"].items()}, min)
     need_boost = a0_bind / g
-    low = min(x.gain_db for x in r["booster"].values())
+    low = min(x.gain_db for x in bst["boosters"].values())
     L += ["## Gain", "",
           f"Unboosted, with every stack device at |Vds| 0.15 V (full-scale output), the gain is lowest at "
           f"{_pt(gpt)}, {equations.db(g):.1f} dB. The rows ask {equations.db(a0_bind):.1f} dB, so each booster "
@@ -404,7 +631,29 @@ def render(r: dict, run: str) -> str:
     return "\n".join(L)
 
 
+CHECK_POINT = ("ss", 125.0)   # where the core's AC simulation checks the phase margin
+
+
+def sizing_json(r: dict, run: str) -> dict:
+    """The sizing and the operating point that the schematic and the core's AC simulation take."""
+    s, bal = r["sizing"], r["balance"]
+    p = CHECK_POINT
+    x = r["poles"][p]
+    return {
+        "run": run, "vdd": design.VDD, "vcm": bal["vcm"], "v_fold": bal["v_fold"], "v_source": bal["v_source"],
+        "ip": s.ip, "ib": s.ib, "i_an": s.i_an, "cs": s.cs, "load": design.LOAD + design.CC + design.CR,
+        "devices": [{"name": d.name, "role": d.role, "device": d.device, "l": d.l, "finger": d.finger,
+                     "fingers": d.fingers, "w": round(d.w, 4), "current": d.current, "count": d.count,
+                     "copies": d.copies} for d in [*s.devices.values(), *r["support"]]],
+        "check_point": {"section": p[0], "temp": p[1], "v_incm": r["v_incm"][p],
+                        "vgs": {n: d.op(r["curves"], p).vgs for n, d in s.devices.items()},
+                        "ugf_open": x["ugf_open"], "fold": x["fold"], "pm": x["pm_open"]}}
+
+
 def run(out: Path) -> str:
     k = kitmod.load()
     curves = devices.sweep(k, out / "analysis" / "devices")
-    return render(evaluate(k, curves), _commit())
+    r = evaluate(k, curves, out / "analysis")
+    commit = _commit()
+    (out / "analysis" / "sizing.json").write_text(json.dumps(sizing_json(r, commit), indent=1) + "\n")
+    return render(r, commit)

@@ -15,8 +15,10 @@ sign-off command `signoff` judges DRC, LVS, extraction and the specification.
 
 `make extract` writes the extracted netlists that signoff simulates (build/extracted). `make analysis` sweeps
 single devices of the kit's models in ngspice over the five model sections and three temperatures, sizes the
-OTA from first-order equations at the worst point of every corner and writes doc/hand-analysis.md. `make test`
-runs it and fails when the committed document differs from what the tree writes, apart from its run line.
+OTA from first-order equations at the worst point of every corner, simulates each replica against the device
+that it copies, and writes doc/hand-analysis.md and the sizing as build/analysis/sizing.json, which the core's
+AC simulation in the tests reads. `make test` runs it and fails when the committed document differs from what
+the tree writes, apart from its run line.
 `make check-layout` runs the project's own layout checks on the GDS of every case and of its composite, one
 line a cell and check, and exits 1 on any FAIL. `make test` runs them first. `.ci/run` installs the Python packages, runs `make test`
 and prints the open items.
@@ -76,8 +78,8 @@ and that puts `flatfold` on the PATH. Without make, run `python3 -m pip install 
                        (device generators in batch), device.py, place.py (rows of fingers with their dummies,
                        straps, trunks and ring), route.py, composite.py, spec.py, area.py, primitives/ (the
                        registry of spec calls, and pair.py), checks/ (centroid and ring checks on the GDS),
-                       analysis/ (device sweeps, the reference's equations, headroom, current, noise and
-                       the first sizing of the OTA)
+                       analysis/ (device sweeps, the reference's equations, replica runs, headroom, the
+                       full step, current, noise, the sizing of the OTA, and the core's AC simulation)
     tests/faults       planted faults, patches that signoff applies to a copy of the project
     tests/cases/good   primitive specs of the test cases (Python calls, e.g. Pair(...))
     tests/cases/garbled   specs that must be refused, each naming its field
