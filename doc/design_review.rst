@@ -318,18 +318,101 @@ changes, B budgets) with the impact.
        592 MHz, against an open-loop ugf of 123 to 188 MHz. The estimated phase margin before the boosters'
        doublets is 46 deg at ss and 125 C and no more than 54 deg at any point (hand analysis, ``make analysis`` at commit c616565).
      - O, phase_margin row
-     - None yet. The stack densities were already chosen for the highest lower pole. What remains is to trade
-       settling against phase: the ac and loopgain benches on the schematic (issue 8) measure the real poles,
-       and the trade follows there.
-     - open: issue 8, ac bench. Stands as ``ota:spec:phase_margin``.
+     - The phase margin now counts the folding pole alone (DR-39), and a cascode whose gate is held loads
+       the folding node with its source's capacitance, not its Cgg. The sizing gives 72 deg at ss and 125 C
+       before the doublets (hand analysis, ``make analysis`` at commit 464313e).
+     - open: issue 10, ac bench on the schematic. Stands as ``ota:spec:phase_margin``.
    * - DR-35 The first sizing keeps almost no margin at the hot points.
      - At 125 C both stacks keep 1 to 2 mV over Vdsat + 50 mV, the current is 4 uA inside 600 uA, and settling
        takes 17.9 of its 18 ns at fs and 125 C. Any extra capacitance or mirror error on the schematic takes
        a row out (hand analysis, ``make analysis`` at commit c616565).
      - B, every binding row at 1.14 V
-     - None yet. The schematic benches of issue 8 measure what the hand analysis estimates, and the sizing is
-       repeated from their figures.
-     - open: issue 8, ac and op benches on the schematic over corners.
+     - None yet. The sizing after the fourth review is as tight: the stacks keep 0.5 and 2.3 mV, the current
+       is 2 uA inside 600 uA and settling takes 17.6 of 18 ns at fs and 125 C (hand analysis, ``make
+       analysis`` at commit 464313e). The schematic benches measure what the hand analysis estimates, and the
+       sizing is repeated from their figures.
+     - open: issue 10, ac and op benches on the schematic over corners.
+   * - DR-39 The hand analysis' phase margin counts a pole that the differential signal does not pass.
+     - The analysis gave 46 deg at ss and 125 C from the folding and source-node poles. The PMOS sources'
+       gates sit on CMC, so the node between each source and its cascode carries no differential signal
+       current. A simulation of the first sizing with ideal boosters showed one nondominant pole and 62 deg.
+     - O, phase_margin row
+     - The phase margin counts the folding pole alone, and the table shows the source pole and the margin
+       that counting it would give beside it. A cascode's gate is held, so its source now shows the
+       device's css and source junction, not its Cgg. The sizing gives 72 deg at ss and 125 C, where counting
+       the source pole would give 47 deg (hand analysis, ``make analysis`` at commit 464313e).
+     - handled for the estimate: ``tests/test_coresim.py::test_core_against_the_check_point`` simulates the
+       core at ss, 125 C and 1.14 V with its cascode gates fixed where ideal boosters put them. On the sizing
+       of 464313e it gives 74.7 deg against 72.4 deg and a ugf of 116 MHz against 134 MHz (limits 6 deg and
+       0.8 to 1.25). Unboosted, part of the pair's signal current stays at the folding node. With the
+       boosters ideal the same run gives 138 MHz. ``tests/test_devices.py::test_folding_pole_against_an_ac_simulation``
+       checks the folding pole alone. The boosters' doublets stay open: ``ota:spec:phase_margin``.
+   * - DR-40 The tail replica uses narrower fingers than the tail, so the tail runs 14 to 24% low.
+     - M_tail_ref of 2 x 1.75 um against M_tail of 14 x 5 um, both at L 0.5 um with their drains at one
+       voltage, gave the tail 0.80 of its current at tt and 27 C and 0.76 to 0.86 over the points. The
+       sink reference (4.375 against 4.93 um fingers) was off by 1 to 4%.
+     - B, current, ugf and settling rows
+     - Every replica and reference is a whole number of fingers of the device that it copies, and every
+       finger lies in the sweeps' model bin on the 0.01 um step. The analysis simulates each replica against
+       its device at both drain voltages. It reproduces the narrow replica, 0.803 at tt and 27 C and 0.759
+       to 0.860 over the points. A replica of the same finger is exact at tt but gives 0.972 to 1.034
+       (tail), 0.983 to 1.017 (sink), 0.994 to 1.007 (VBIAS_CM) and 0.938 to 1.067 (An's load) at the other
+       sections, because the kit's corner shift of the threshold scales with the instance's total width
+       (hand analysis, ``make analysis`` at commit 464313e).
+     - handled: ``tests/test_analysis.py::test_replica_of_another_finger_is_flagged_in_both_orders``, the
+       analysis stops on a replica off its device's finger, and ``tests/test_replicas.py`` runs the narrow
+       and same-finger tail replicas at tt. The op bench prints each replica's ratio (issue 10).
+   * - DR-41 The VBIAS_CM replica is a diode and sees the wrong Vsd, so the output common mode misses VCM.
+     - The diode replica sees Vsd = Vsg while the sources see 0.17 V at 1.14 V and 0.29 V at 1.26 V. A
+       simulation of the first sizing gave -32.0 mV at sf -40 C 1.14 V and +30.4 mV at fs 125 C 1.26 V.
+     - B, output_cm_error and output_cm_mismatch rows
+     - VBIAS_CM comes from a replica of one source of 10 fingers and its cascode, with its inner node held at
+       the sources' drain voltage. The analysis gives the diode replica -31.9 mV at sf -40 C 1.14 V and
+       +35.1 mV at fs 125 C 1.26 V, 9 of 30 points beyond 20 mV, and the new replica at most 4.3 mV from the
+       replicas' ratio errors. That error, and 3 sigma of the replica's mismatch and of both boosters'
+       offsets as they reach the sources, are in the headroom table's error term, 31.9 mV in all (hand
+       analysis, ``make analysis`` at commit 464313e).
+     - open for the circuit: the op bench on the schematic (issue 10); ``ota:spec:output_cm_error``.
+   * - DR-42 An's common-gate current flows into the folding node, and the sinks were not sized for it.
+     - The pair's 105 uA and M_an_cg's 17.1 uA left 87.9 uA for the cascode at each folding node, and in a
+       full step 227.1 uA entered a 210 uA sink.
+     - B, phase_margin, settling
+     - Each sink carries Ip + Ib + I_an, 234.48 uA in the new sizing, and the folding node counts An's
+       common-gate input. The folding pole is 421 MHz at ss and 125 C (hand analysis, ``make analysis`` at
+       commit 464313e).
+     - handled: ``tests/test_analysis.py::test_sink_sized_without_an_current_fails_the_balance``; the
+       analysis stops where the folding node leaves the cascode another current than its own.
+   * - DR-43 The boosters' output stages slew at about 6 V/us, so a 1 V step does not settle in 20 ns.
+     - Ap's output stage had 2.5 uA into 388 fF and An's 3.3 uA into 511 fF. In a full step the receiving
+       cascode cut off and An's output fell to 0 V, taking 31 to 110 ns to return.
+     - B, settling row
+     - The analysis models the step at every point: each cascode's current, each booster output's
+       excursion, and its recovery at its slower rate, added to slewing and linear settling. At the
+       sizing's Ip of 110 uA it tried five ways. Class A with Ib = Ip takes 128.3 ns. Ib = 1.5 Ip takes
+       30.7 ns and 711 uA, and class A at four times the output current 42.2 ns. An clamped 25 mV under
+       its operating point with Ap driving both ways takes 22.0 ns. Both boosters driving both ways with
+       Ib = 116 uA, which leaves the receiving cascode 6 uA, settles in 17.6 ns at fs and 125 C with 0.2 ns
+       of recovery, and the whole OTA takes 598 uA there (hand analysis, ``make analysis`` at commit
+       464313e). The estimate leaves out the first stage's own drains at the node between the boosters'
+       stages. At 1 uA/um they alone ask 1.22 times what that node may carry, so the boosters' first
+       stages are not settled by this analysis.
+     - handled for the estimate: ``tests/test_analysis.py::test_step_whose_receiving_cascode_cuts_off_is_flagged``
+       and ``::test_step_just_inside_keeps_conducting``. Open for the circuit: the settle bench and the
+       boosters' own AC runs (issue 11), ``ota:spec:settling``.
+   * - DR-44 The inner-node references have no error budget.
+     - At 1.14 V the folding node had to stay within 0.123 to 0.126 V at ss and 125 C, and a Delta-Vgs
+       reference moves by tens of mV over the points.
+     - O, every binding row at 1.14 V and 125 C
+     - An's reference is made with a replica of its common-gate input over a replica of the sink, so the
+       common-gate device's Vgs cancels. The analysis gives each reference its systematic error from the
+       replica runs and 3 sigma of its inputs' mismatch, 12.6 mV for An and 4.3 mV for Ap, and tabulates
+       both against their bands. They leave them at 125 C: An's by 9.9 to 12.5 mV at every section, Ap's
+       by 3.8 mV at fs (hand analysis, ``make analysis`` at commit 464313e). The bands are a few mV wide
+       there. Closing them needs more headroom or larger booster inputs, whose capacitance lowers the
+       folding pole. The two targets are taken as exact, and the circuit that makes them is the
+       schematic's.
+     - open: the op bench prints both inner nodes against their bands (issue 10). The report at one point
+       is tested by ``tests/test_analysis.py::test_reference_outside_its_band_at_one_point_is_reported_there``.
    * - DR-45 nfet pairs fail met1.2 at every L but 0.15 um.
      - nfet_01v8_lvt 47.2 um / 0.995 um, ABAB in two rows (rd_06 of the random draw): at each row end the
        gate tap's met1 patch stood 0.125 um from the outer dummy column's met1. Every nfet cell of the draw
