@@ -284,3 +284,7 @@ def test_worst_over_points_and_supplies_in_both_orders(order):
     assert design.worst(values) == (b, 0.035)
     assert design.worst(values, min) == (a, -0.031)
 
+
+
+def test_settling_just_past_18_ns_is_late():
+    assert design.in_time(18e-9) and not design.in_time(18.001e-9)

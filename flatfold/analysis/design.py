@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import functools
 import itertools
 import math
 from dataclasses import dataclass, field, replace
@@ -324,7 +325,7 @@ def search_pair(curves: dict, j: dict, cs: float, branch, i_an: float, recovery:
                 t = max(settle_at(curves, devs, p, cs)[0].total + recovery.get(p, 0.0) for p in POINTS)
             except DeviceError:
                 break
-            if t <= SETTLE:
+            if in_time(t):
                 if best is None or ip < best[1]:
                     best = (jin, ip)
                 break
@@ -345,18 +346,19 @@ def noise_at(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
             "total": math.hypot(hold, ktc(cs, point[1]))}
 
 
-def size(curves: dict, avt: dict, drive=None) -> Sizing:
+PASSES = 8
+
+
+def size(curves: dict, avt: dict) -> Sizing:
     """Stacks from headroom and the folding pole, pair and Cs from settling with the boosters' recovery and
     noise, tail from the input window, Ib from the large step. Repeated until the pair current and An's
     current stop moving, since the stacks, the boosters and the recovery follow them."""
-    drive = drive or DRIVE
     q = quantization_noise(BITS, SPAN)
     ip, i_an, recovery = 100e-6, 0.0, {}
     j = dict.fromkeys(("M_tail", "M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink"), 1e-6)
     error, extra = CM_SYSTEMATIC, {}
+    branch = functools.partial(ib_for, DRIVE)
     for _ in range(PASSES):
-        def branch(i):
-            return ib_for(drive, i)
         j = search_stacks(curves, core(ip, branch(ip), j, i_an), error, i_an, extra)
         found = []
         for cs in CS_CHOICES:
@@ -385,7 +387,7 @@ def size(curves: dict, avt: dict, drive=None) -> Sizing:
         load_j = load_density(curves, devs, b["v_source"], b["v_fold"])
         if load_j is None:
             raise AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
-        recovery = {p: step_at(curves, devs, bst, drive, p, t_slew[p], b, load_j).recovery
+        recovery = {p: step_at(curves, devs, bst, DRIVE, p, t_slew[p], b, load_j).recovery
                     for p in POINTS}
         ap_in = Device("M_ap_in", "", "nfet_01v8_lvt", 0.5, bst["boosters"]["Ap"].first / 2, AP_IN_J)
         an_cg = fingered(extra["M_an_cg"])
@@ -399,15 +401,12 @@ def size(curves: dict, avt: dict, drive=None) -> Sizing:
         raise AnalysisError(f"the pair current still moved after {PASSES} passes, last to {ip * 1e6:.0f} uA")
     i_an = need_an
     bst["boosters"]["An"] = replace(bst["boosters"]["An"], first=i_an)
-    devs = core(ip, ib_for(drive, ip), j, i_an)
+    devs = core(ip, branch(ip), j, i_an)
     b = balance(curves, devs, error)
     devs["M_tail"] = replace(devs["M_tail"], density=search_tail(curves, devs, b["v_fold"]))
     devs = {n: fingered(d) for n, d in devs.items()}
     return Sizing(ip=ip, ib=devs["M_src"].current, cs=cs, i_an=i_an, devices=devs, boosters=bst, error=error,
                   load_j=load_j)
-
-
-PASSES = 8
 
 
 # POLES AND GAIN
@@ -558,6 +557,11 @@ def receiving_current(ip: float, ib: float) -> float:
     """The NMOS cascode's current on the side that takes the whole tail. Its sink carries Ip + Ib + I_an, and
     An's common-gate current, biased by a replica at its own Vsd, stays as it was."""
     return ib - ip
+
+
+def in_time(t: float) -> bool:
+    """Settled within SETTLE, judged in whole ps."""
+    return round(t * 1e12) <= round(SETTLE * 1e12)
 
 
 def cuts_off(current: float) -> bool:

@@ -88,10 +88,10 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     vin = design.vincm(rows)
     v_incm = design.replica_vincm(rows, vin)
     sims = replicas.run(k, out / "replicas", cases(s, support, first, rows, v_incm, curves))
-    at = {p: f"{design.VDD:.2f}" for p in POINTS}
+    low = f"{design.VDD:.2f}"
     ratio = {"tail": {p: sims["tail replica"][p].ratio for p in POINTS},
              "sink": {p: sims["sink reference"][p].ratio for p in POINTS},
-             "replica": {p: sims["VBIAS_CM replica"][(*p, at[p])].ratio for p in POINTS},
+             "replica": {p: sims["VBIAS_CM replica"][(*p, low)].ratio for p in POINTS},
              "an": {p: sims["An common-gate load"][p].ratio for p in POINTS}}
     error = design.cm_error_term(curves, devs, avt, ratio, spread["top"] / 3, spread["bottom"] / 3)
     bal = design.balance(curves, devs, error)
@@ -107,7 +107,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     settle = {p: design.settle_at(curves, devs, p, s.cs)[0] for p in POINTS}
     steps = {p: design.step_at(curves, devs, bst, design.DRIVE, p, settle[p].slew, bal, s.load_j)
              for p in POINTS}
-    options = {o.name: option(curves, s, o, bal, avt) for o in design.OPTIONS}
+    options = {o.name: option(curves, s, o, bal) for o in design.OPTIONS}
     pole = {p: design.poles(curves, full, p, s.cs) for p in POINTS}
     noise = {p: design.noise_at(curves, devs, p, s.cs) for p in POINTS}
     gains = {p: design.gain(curves, devs, p) for p in POINTS}
@@ -131,7 +131,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
             "support": support, "full": full}
 
 
-def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict, avt: dict) -> dict:
+def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict) -> dict:
     """One way of carrying a full step at the sizing's Ip: its worst cascode current, booster excursions,
     recovery and settling, and its current."""
     ib = design.ib_for(drive, s.ip)
@@ -147,9 +147,8 @@ def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict, avt: 
         rows[p] = (st, t.total + st.recovery)
     trial = design.Sizing(ip=s.ip, ib=ib, cs=s.cs, i_an=s.i_an, devices=devs, boosters=bst, load_j=s.load_j)
     alloc = design.allocation(curves, trial, bst, design.bias_branches(design.support(trial, bst, drive)), drive)
-    return {"rows": rows, "ib": ib, "allocation": alloc,
-            "fits": not any(st.cut for st, _ in rows.values()) and max(t for _, t in rows.values()) <= design.SETTLE
-            and not alloc["over"]}
+    settles = not any(st.cut for st, _ in rows.values()) and design.in_time(max(t for _, t in rows.values()))
+    return {"rows": rows, "ib": ib, "allocation": alloc, "settles": settles, "fits": settles and not alloc["over"]}
 
 
 # TEXT
@@ -467,9 +466,7 @@ def render(r: dict, run: str) -> str:
                      "yes" if o["fits"] else "no"))
     L += _table(["option", "Ib (uA)", "receiving cascode, least (uA)", "recovery, worst (ns)",
                  "settling, worst (ns)", "current, worst (uA)", "fits"], rows)
-    settles = {n: o["allocation"]["total"] for n, o in r["options"].items()
-               if not any(st.cut for st, _ in o["rows"].values())
-               and round(max(t for _, t in o["rows"].values()) * 1e12) <= round(design.SETTLE * 1e12)}
+    settles = {n: o["allocation"]["total"] for n, o in r["options"].items() if o["settles"]}
     cheapest = min(settles, key=settles.get) if settles else None
     L += [f"We take {design.DRIVE.name}. Each booster's output stage drives both ways, so neither has a slow "
           f"direction, and Ib leaves the receiving cascode {design.DRIVE.keep * 100:g}% of Ib, so that it keeps "
@@ -503,7 +500,7 @@ def render(r: dict, run: str) -> str:
     L += [f"The worst is {tw * 1e9:.1f} ns at {_pt(tp)}, {x.slew * 1e9:.1f} ns of slewing at "
           f"{x.rate * 2e-6:.0f} V/us differential, {x.linear * 1e9:.1f} ns of linear settling and "
           f"{steps[tp].recovery * 1e9:.2f} ns of recovery, "
-          + ("inside" if round(tw * 1e12) <= round(design.SETTLE * 1e12) else "over") + " the 18 ns.", ""]
+          + ("inside" if design.in_time(tw) else "over") + " the 18 ns.", ""]
 
     # BOOSTERS
     b = r["boosters"]
