@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit as kitmod
-from .devices import STRIP
+from . import replicas
 from .sections import SECTIONS
 
 CORE = ("M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink")
@@ -89,13 +89,8 @@ def bench(sizing: dict) -> dict:
 
 def _instance(devs: dict, name: str, side: str, drain: str, gate: str, source: str, body: str) -> str:
     d = devs[name]
-    f, n = d["finger"], d["fingers"]
-    inner = (n + 1) // 2                # drain strips, shared between fingers
-    outer = n + 1 - inner
-    return (f"x{NAMES[name, side]} {drain} {gate} {source} {body} sky130_fd_pr__{d['device']} w={f * n:g} "
-            f"l={d['l']:g} nf={n} "
-            f"ad={inner * STRIP * f:g} as={outer * STRIP * f:g} pd={inner * 2 * (f + STRIP):g} "
-            f"ps={outer * 2 * (f + STRIP):g} mult=1")
+    g = replicas.Geometry(d["device"], d["l"], d["finger"], d["fingers"])
+    return f"x{NAMES[name, side]} {drain} {gate} {source} {body} {replicas.instance(g)}"
 
 
 def _model(instance: str, device: str) -> str:
