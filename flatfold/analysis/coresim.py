@@ -2,15 +2,12 @@ from __future__ import annotations
 
 import json
 import math
-import os
-import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit as kitmod
-from . import replicas
+from . import devices, replicas
 from .sections import SECTIONS
 
 CORE = ("M_in", "M_src", "M_casc_p", "M_casc_n", "M_sink")
@@ -320,23 +317,10 @@ def run(sizing_path: Path, out: Path, boosted: bool = False) -> dict:
             raise SimulationError(f"{n}: {e}") from None
     text = deck(sizing, lib, boosted)
 
-    out.mkdir(parents=True, exist_ok=True)
-    for old in ("op.txt", "ac.txt"):
-        (out / old).unlink(missing_ok=True)
-    (out / "core.sp").write_text(text)
-    # Bin the models on W/NF, as the device sweeps do.
-    (out / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     try:
-        done = subprocess.run(["ngspice", "-b", "core.sp"], cwd=out, capture_output=True, text=True, timeout=600,
-                              env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError("ngspice did not finish in 600 s") from None
-    log = done.stdout + done.stderr
-    (out / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.M):
-        raise SimulationError(f"ngspice failed, see {out / 'ngspice.log'}")
+        devices.ngspice(out, "core.sp", text, "core", ("op.txt", "ac.txt"))
+    except devices.DeviceError as e:
+        raise SimulationError(str(e)) from None
 
     op = read_op(out / "op.txt", sizing)
     check_op(op, sizing)

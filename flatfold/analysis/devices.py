@@ -157,23 +157,31 @@ def parse(text: str, device: str, section: str, temp: float) -> list[Curve]:
 
 # RUNS
 
-def _run_one(lib: Path, device: str, section: str, folder: Path) -> list[Curve]:
+def ngspice(folder: Path, name: str, text: str, where: str, outputs: tuple = ("t*.txt",)) -> None:
+    """One batch run of the deck `text` as `name` in `folder`, its old outputs removed first; DeviceError
+    naming `where` if it cannot run, times out or reports an error."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck(lib, device, section))
+    (folder / name).write_text(text)
     # Bin the models on W/NF, as signoff's ngspice does.
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    for old in folder.glob("t*.txt"):
-        old.unlink()
+    for pattern in outputs:
+        for old in folder.glob(pattern):
+            old.unlink()
     try:
-        out = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+        out = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                              timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
     except FileNotFoundError:
         raise DeviceError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise DeviceError(f"{device} {section}: ngspice did not finish in 600 s") from None
-    (folder / "ngspice.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0 or re.search(r"^Error", out.stdout + out.stderr, re.M):
-        raise DeviceError(f"{device} {section}: ngspice failed, see {folder / 'ngspice.log'}")
+        raise DeviceError(f"{where}: ngspice did not finish in 600 s") from None
+    log = out.stdout + out.stderr
+    (folder / "ngspice.log").write_text(log)
+    if out.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted", log, re.M):
+        raise DeviceError(f"{where}: ngspice failed, see {folder / 'ngspice.log'}")
+
+
+def _run_one(lib: Path, device: str, section: str, folder: Path) -> list[Curve]:
+    ngspice(folder, "sweep.sp", deck(lib, device, section), f"{device} {section}")
     curves = []
     for t in TEMPS:
         f = folder / f"t{_tag(t)}.txt"

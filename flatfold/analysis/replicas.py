@@ -3,7 +3,6 @@ from __future__ import annotations
 import math
 import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit as kitmod
-from .devices import POLARITY, STRIP, DeviceError
+from .devices import POLARITY, STRIP, DeviceError, ngspice
 from .sections import SECTIONS
 
 VG = (-0.3, 1.8, 0.004)     # sweep of the gate magnitude, V
@@ -232,22 +231,7 @@ def results(columns: dict, cases: list, section: str, temp: float) -> dict:
 # RUNS
 
 def _run_one(lib: Path, cases: list, section: str, folder: Path) -> dict:
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "replicas.sp").write_text(deck(lib, cases, section))
-    # Bin the models on W/NF, as signoff's ngspice does.
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    for old in folder.glob("t*.txt"):
-        old.unlink()
-    try:
-        out = subprocess.run(["ngspice", "-b", "replicas.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=600, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    except FileNotFoundError:
-        raise DeviceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DeviceError(f"replicas {section}: ngspice did not finish in 600 s") from None
-    (folder / "ngspice.log").write_text(out.stdout + out.stderr)
-    if out.returncode != 0 or re.search(r"^Error", out.stdout + out.stderr, re.M):
-        raise DeviceError(f"replicas {section}: ngspice failed, see {folder / 'ngspice.log'}")
+    ngspice(folder, "replicas.sp", deck(lib, cases, section), f"replicas {section}")
     return read(folder, cases, section)
 
 
