@@ -13,18 +13,6 @@ from . import kit as kitmod
 from .spec import SpecError, load
 
 
-def _atomic(path: Path, write) -> None:
-    path.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(prefix=f".{path.stem}.", suffix=path.suffix, dir=path.parent)
-    os.close(fd)
-    try:
-        write(Path(tmp))
-        os.replace(tmp, path)
-    finally:
-        if os.path.exists(tmp):
-            os.unlink(tmp)
-
-
 def build(files: list[str], out: Path) -> None:
     specs = [(f, s) for f in files for s in load(f)]   # all refused before anything is drawn
     by_kit: dict = {}
@@ -33,19 +21,36 @@ def build(files: list[str], out: Path) -> None:
     gds_of = {}
     for name, devices in by_kit.items():
         gds_of.update(magic.draw(kitmod.load(name), devices, out / "devices"))
+
+    # Every cell is drawn in a staging folder and moved in only when all are drawn, so that a spec that
+    # cannot be drawn leaves no partial GDS and no stale netlist.
+    staged = []
+    with tempfile.TemporaryDirectory(prefix=".build.", dir=out) as tmp:
+        stage = Path(tmp)
+        for f, s in specs:
+            k = kitmod.load(s.kit)
+            cname = composite.name_of(s.name)
+            gds = stage / f"{s.name}.gds"
+            text = s.netlist(f)
+            try:
+                s.draw(gds_of, gds)
+            except ValueError as e:
+                raise DrawError(f"{f}: cannot draw {s.name}: {e}") from None
+            (stage / f"{s.name}.spice").write_text(text)
+            composite.draw(k, gds, s.name, s.nets["body"], stage / f"{cname}.gds")
+            (stage / f"{cname}.spice").write_text(composite.netlist(s.name, s.ports(), s.nets["body"], text, f))
+            staged += [(s.name, f), (cname, f)]
+        for sub in ("gds", "netlist"):
+            (out / sub).mkdir(parents=True, exist_ok=True)
+        for name, f in staged:
+            os.replace(stage / f"{name}.gds", out / "gds" / f"{name}.gds")
+            os.replace(stage / f"{name}.spice", out / "netlist" / f"{name}.spice")
     for f, s in specs:
-        k = kitmod.load(s.kit)
-        gds = out / "gds" / f"{s.name}.gds"
-        net = out / "netlist" / f"{s.name}.spice"
-        text = s.netlist(f)
-        _atomic(gds, lambda p: s.draw(gds_of, p))
-        _atomic(net, lambda p: p.write_text(text))
-        cname = composite.name_of(s.name)
-        _atomic(out / "gds" / f"{cname}.gds",
-                lambda p: composite.draw(k, gds, s.name, s.nets["body"], p))
-        _atomic(out / "netlist" / f"{cname}.spice",
-                lambda p: p.write_text(composite.netlist(s.name, s.ports(), s.nets["body"], text, f)))
-        print(f"built {s.name} and {cname} from {f}")
+        print(f"built {s.name} and {composite.name_of(s.name)} from {f}")
+
+
+class DrawError(RuntimeError):
+    """A valid spec that the placer cannot draw, such as a stack of devices whose gate contacts interleave."""
 
 
 def main(argv=None) -> int:
@@ -64,8 +69,9 @@ def main(argv=None) -> int:
                                     "with its guard ring, as a markdown table")
     r.add_argument("specs", nargs="+", metavar="SPEC.py")
     r.add_argument("--out", default="build", help="the build folder of the primitives, default build")
-    v = sub.add_parser("check-layout", help="centroid and dummy check, ring check, on each built primitive and "
-                                            "its composite; one line a cell and check, exit 1 on any FAIL")
+    v = sub.add_parser("check-layout", help="centroid and dummy, ring and electromigration checks on each built "
+                                            "primitive and its composite; one line a cell and check, exit 1 on "
+                                            "any FAIL")
     v.add_argument("specs", nargs="+", metavar="SPEC.py")
     v.add_argument("--out", default="build", help="the build folder of the primitives, default build")
     h = sub.add_parser("analysis", help="hand analysis of the OTA from device sweeps, as markdown on stdout")
@@ -88,7 +94,7 @@ def main(argv=None) -> int:
                     if not gds.is_file():
                         raise FileNotFoundError(f"{gds} is not built; run flatfold build first")
                     cell, ref = area.compare(s, gds, Path(a.out) / "devices")
-                    rows.append((s.name, area.kit_reference(s).cell, cell, ref))
+                    rows.append((s.name, " + ".join(r.cell for r in s.kit_references()), cell, ref))
             print(area.report(rows, "flatfold area " + " ".join(a.specs)), end="")
         else:
             for f in a.specs:
@@ -106,7 +112,7 @@ def main(argv=None) -> int:
     except (analysis_devices.DeviceError, equations.AnalysisError, sections.SectionError) as e:
         print(f"flatfold: analysis: {e}", file=sys.stderr)
         return 1
-    except magic.MagicError as e:
+    except (magic.MagicError, DrawError) as e:
         print(f"flatfold: {e}", file=sys.stderr)
         return 1
     return 0

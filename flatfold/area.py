@@ -9,12 +9,6 @@ from . import magic
 from . import kit as kitmod
 
 
-def kit_reference(spec) -> magic.Device:
-    """The same fingers, dummies included, as one device of the kit's generator with its own guard ring."""
-    per_row = spec.fingers // spec.rows * 2 + 2 * spec.dummies
-    return magic.Device(spec.device, spec.w_finger, spec.l, per_row * spec.rows, guard=1)
-
-
 def box_area(gds: Path, cell: str, layer: str | None = None) -> float:
     """um2 of a cell's boundary shape, or of its whole extent where layer is None."""
     ly = db.Layout()
@@ -33,10 +27,10 @@ def box_area(gds: Path, cell: str, layer: str | None = None) -> float:
 
 
 def compare(spec, gds: Path, cache: Path) -> tuple[float, float]:
-    """(area of the drawn primitive, area of the kit's own device with its ring), um2."""
-    ref = kit_reference(spec)
-    ref_gds = magic.draw(kitmod.load(spec.kit), [ref], cache)[ref]
-    return box_area(gds, spec.name, "prBoundary.boundary"), box_area(ref_gds, ref.cell)
+    """(area of the drawn primitive, area of the kit's own devices, each with its ring), um2."""
+    refs = spec.kit_references()
+    drawn = magic.draw(kitmod.load(spec.kit), refs, cache)
+    return box_area(gds, spec.name, "prBoundary.boundary"), sum(box_area(drawn[r], r.cell) for r in refs)
 
 
 def report(rows: list[tuple[str, str, float, float]], command: str) -> str:
@@ -49,9 +43,10 @@ def report(rows: list[tuple[str, str, float, float]], command: str) -> str:
              "# flat-fold: area against the kit's own devices", "",
              "We draw each primitive and, in the same run, its fingers and dummies as one device of the kit's",
              "Magic generator with the generator's own guard ring and metal, in one row whatever the rows of the",
-             "primitive. The primitive's area is its boundary, which is also the area that signoff's lvs prints",
-             "for the cell. The kit device's area is its bounding box.", "",
-             "| cell | kit device | cell area (um2) | kit device area (um2) | ratio |",
+             "primitive. A cascode stack's two devices are drawn as two such devices, each with its ring, the",
+             "dummies with the lower device. The primitive's area is its boundary, which is also the area that",
+             "signoff's lvs prints for the cell. A kit device's area is its bounding box.", "",
+             "| cell | kit devices | cell area (um2) | kit devices' area (um2) | ratio |",
              "|---|---|---|---|---|"]
     for name, ref, a, b in rows:
         lines.append(f"| {name} | {ref} | {a:.2f} | {b:.2f} | {a / b:.3f} |")

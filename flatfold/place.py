@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -33,24 +34,60 @@ TAP_M1_HALF_W = 170     # nm: 0.34 x 0.26 um clears met1's 0.083 um2 minimum are
 # Straps stop short of the column ends so that a via keeps met1's larger enclosure along the column.
 BAND_INSET = R["met1.enc_via_adj"] - R["met2.enc_via"]
 MIN_VIA2_STRAP = R["via2.size"] + 2 * R["met2.enc_via2"]
+PITCH3 = LANDING_W + R["met3.space"]    # between neighbouring met3 trunks
 # Layers that the devices draw around each finger and the placer fills across gaps between devices.
 FILLED = ("psdm.drawing", "nsdm.drawing", "lvtn.drawing", "hvtp.drawing")
+# Thick-oxide marker: a thin-oxide diffusion keeps hvdifftap.23's 0.18 um from it
+HV_MARKER = "hvi.drawing"
+HV_SPACE = 180
 
 
-def devices(group) -> list[magic.Device]:
-    """Every device variant the rows may use, so that Magic runs once for all of them."""
-    wf, l, u, d = group.w_finger, group.l, group.unit_fingers, group.dummies
-    return [magic.Device(group.device, wf, l, n, t, b) for n in (u, d) for t, b in ((1, 1), (1, 0), (0, 1))]
+@dataclass(frozen=True)
+class Block:
+    """One Magic device in a row: its column roles left to right and the role of its gates."""
+    device: magic.Device
+    roles: tuple
+    gate: str
+    fresh: bool = False     # on a diffusion of its own, not sharing the previous block's last column
+
+
+@dataclass(frozen=True)
+class Unit:
+    group: str              # a letter of the pattern, or "dummy"
+    blocks: tuple
+
+
+@dataclass
+class Plan:
+    """What a primitive asks of the placer: its rows, straps, gate sides and trunk slots."""
+    rows: list                       # [[Unit]], dummies included
+    straps: tuple                    # column roles strapped across the diffusion, bottom to top, "s" among them
+    beside: tuple                    # (above, below): drain roles beside the row where straps across do not fit
+    gates: dict                      # side "t"/"b" -> (role strapped on li1, role raised to a met2 strap)
+    slots: dict                      # "left"/"right" -> trunk roles from the row end inwards
+    feeds: str = "pairs"             # source feeds: "pairs" of unlike units, or every column "shared" by two units
+    nets: dict = field(default_factory=dict)   # role -> net name
+
+
+def variants(device: str, w: float, l: float, fingers) -> list[magic.Device]:
+    """Every pad arrangement of each finger count, so that Magic runs once for all of them."""
+    return [magic.Device(device, w, l, n, t, b) for n in dict.fromkeys(fingers) for t, b in ((1, 1), (1, 0), (0, 1))]
+
+
+def interleaved(geoms: dict, dev: magic.Device) -> bool:
+    """Magic alternates the gate contacts above and below at short L, one pad a gate."""
+    both = magic.Device(dev.device, dev.w, dev.l, dev.nf, 1, 1)
+    return any(len(g.pads) < 2 for g in geoms[both].gates)
 
 
 def draw(group, gds_of: dict, out_gds: Path) -> None:
-    """Places, wires and rings a matched group in its rows; writes out_gds. gds_of maps devices() to GDS."""
+    """Places, wires and rings a group in its rows; writes out_gds. gds_of maps group.devices() to GDS."""
     k = kitmod.load(group.kit)
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(group.name)
     cells, geoms = {}, {}
-    for dev in devices(group):
+    for dev in group.devices():
         src = db.Layout()
         src.read(str(gds_of[dev]))
         srccell = src.cell(dev.cell)
@@ -59,13 +96,14 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
         c = ly.create_cell(dev.cell)
         c.copy_tree(srccell)
         cells[dev], geoms[dev] = c, devgeom.read(k, ly, c)
+    plan = group.plan(lambda dev: interleaved(geoms, dev))
 
-    row = Row(group, k, ly, cells, geoms)
+    row = Row(group.name, plan, k, ly, cells, geoms)
     landings: dict = {}
     y = 0
-    for r, letters in enumerate(group.row_patterns()):
+    for r, units in enumerate(plan.rows):
         cell = ly.create_cell(f"{group.name}_row{r}")
-        marks = row.draw(cell, letters)
+        marks = row.draw(cell, units)
         box = _extent(k, ly, cell)
         shift = db.Trans(db.Vector(0, y - box.bottom))
         top.insert(db.CellInstArray(cell.cell_index(), shift))
@@ -76,14 +114,18 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
     p = Painter(k, ly, top)
 
     # met3 trunks join the rows
-    for role in ("da", "db", "ga", "gb", "s"):
-        boxes = landings[role]
+    for role, boxes in landings.items():
         x = boxes[0].center().x
         trunk = db.Box(x - TRUNK_W // 2, min(b.bottom for b in boxes), x + TRUNK_W // 2,
                        max(b.top for b in boxes))
         p.box("met3.drawing", trunk)
+        # landings closer than met3.2 are joined, so that no notch is left between them beside the trunk
+        ordered = sorted(boxes, key=lambda b: b.bottom)
+        for a, b in zip(ordered, ordered[1:]):
+            if 0 < b.bottom - a.top < R["met3.space"] and a.left < b.right and b.left < a.right:
+                p.box("met3.drawing", db.Box(max(a.left, b.left), a.top, min(a.right, b.right), b.bottom))
         first = boxes[0]
-        p.label("met3", group.nets[role], db.Box(x - TRUNK_W // 2, first.bottom, x + TRUNK_W // 2, first.top))
+        p.label("met3", plan.nets[role], db.Box(x - TRUNK_W // 2, first.bottom, x + TRUNK_W // 2, first.top))
 
     # implants across the gaps between devices and rows
     for name in FILLED:
@@ -93,7 +135,8 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
         if not reg.is_empty():
             p.box(name, reg.bbox())
 
-    gaps = {"diff.drawing": nm(k.tap_space(group.device))} | RING_GAPS
+    kinds = {b.device.device for units in plan.rows for u in units for b in u.blocks}
+    gaps = {"diff.drawing": max(nm(k.tap_space(d)) for d in kinds)} | RING_GAPS
     inner = db.Box()
     for name, gap in gaps.items():
         reg = db.Region(top.begin_shapes_rec(ly.layer(*k.layer(name))))
@@ -105,7 +148,7 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
         if not contacts.is_empty():
             inner += contacts.bbox().enlarged(POLY_CONTACT_GAP, POLY_CONTACT_GAP)
     inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
-    bound = ring(p, inner, group.ring, group.nets["body"], BOUNDARY_MARGIN)
+    bound = ring(p, inner, group.ring, plan.nets["body"], BOUNDARY_MARGIN)
     if group.ring == "ntap":
         p.box("nwell.drawing", bound)
     p.box("prBoundary.boundary", bound)
@@ -147,104 +190,116 @@ def _via2(p: Painter, x: int, y: int) -> db.Box:
 
 
 class Row:
-    """One row of a matched group: dummies, units in the row's pattern, dummies, and the row's wiring.
+    """One row of a group: dummies, units in the row's pattern, dummies, and the row's wiring.
 
-    Every unit has an even number of fingers, so it has source columns at both ends and neighbours
-    share them. The dummies stand on diffusions of their own: a dummy sharing the end source column
-    gives the extracted diffusion resistance of the outer unit a parallel path that the inner units
-    lack, which read as 750 uV of offset in a single row.
+    Blocks of a unit, and neighbouring units, share their boundary columns unless a block starts a
+    diffusion of its own. Dummies always stand on diffusions of their own: a dummy sharing the end source
+    column gives the extracted diffusion resistance of the outer unit a parallel path that the inner units
+    lack, which read as 750 uV of offset in a single row of a pair.
 
-    Each letter's gates are strapped on li1 on its own side (A above the row, B below), so a row needs
-    only one gate track a side. Where Magic interleaves the gate contacts (short L), each side also
-    holds the other letter's pads: those rise on met1 to a met2 strap of their own.
-
-    Sources and drains take met2 straps across the diffusion where three fit. Narrower fingers keep the
-    source strap across and run the drain straps beside the row, DA above and DB below, their columns
-    rising over the gate straps. The source strap is fed at the column shared by each A-B pair of units
-    through a met3 bar, so that every unit sees the same strap resistance.
+    Each side of the row holds one gate role strapped on li1 and, where pads of a second role share that
+    side, a met2 strap that those pads rise to on met1. Sources and drains take met2 straps across the
+    diffusion where they fit. Narrower fingers keep the source strap across and run two drain straps beside
+    the row, one above and one below, their columns rising over the gate straps. The source strap is fed
+    through a met3 bar from columns that units share.
     """
 
-    def __init__(self, pair, k: kitmod.Kit, ly: db.Layout, cells: dict, geoms: dict):
-        self.pair, self.k, self.ly, self.cells, self.geoms = pair, k, ly, cells, geoms
-        self.diff_space = nm(k.diff_space(pair.device))
-        wf, l, u, d = pair.w_finger, pair.l, pair.unit_fingers, pair.dummies
-        both = magic.Device(pair.device, wf, l, u, 1, 1)
-        self.interleaved = any(len(g.pads) < 2 for g in geoms[both].gates)
-        if self.interleaved:
-            self.unit = {"A": both, "B": both}
-        else:
-            self.unit = {"A": magic.Device(pair.device, wf, l, u, 1, 0), "B": magic.Device(pair.device, wf, l, u, 0, 1)}
-        # The left dummy's pads go below and the right one's above, clear of the gate taps at the row ends.
-        self.dummy = {"left": magic.Device(pair.device, wf, l, d, 0, 1), "right": magic.Device(pair.device, wf, l, d, 1, 0)}
+    def __init__(self, name: str, plan: Plan, k: kitmod.Kit, ly: db.Layout, cells: dict, geoms: dict):
+        self.name, self.plan, self.k, self.ly, self.cells, self.geoms = name, plan, k, ly, cells, geoms
 
-    def draw(self, cell: db.Cell, letters: str) -> dict:
+    def _gap(self, left: magic.Device, right: magic.Device) -> int:
+        """nm between the diffusions of two neighbouring blocks."""
+        gap = max(nm(self.k.diff_space(left.device)), nm(self.k.diff_space(right.device)))
+        hv = [self._hv_reach(d) for d in (left, right)]
+        if (hv[0] is None) != (hv[1] is None):
+            gap = max(gap, max(h for h in hv if h is not None) + HV_SPACE)
+        return gap
+
+    def _hv_reach(self, dev: magic.Device) -> int | None:
+        """How far a thick-oxide device's marker reaches beyond its diffusion; None for a thin-oxide one."""
+        if HV_MARKER not in self.k.layers:
+            return None
+        c = self.cells[dev]
+        marker = c.bbox_per_layer(self.ly.layer(*self.k.layer(HV_MARKER)))
+        if marker.empty():
+            return None
+        return self.geoms[dev].diff.left - marker.left
+
+    def draw(self, cell: db.Cell, units: list) -> dict:
         p = Painter(self.k, self.ly, cell)
+        plan = self.plan
 
         # PLACEMENT
-        seq = [("dummy", self.dummy["left"])] + [(c, self.unit[c]) for c in letters] + [("dummy", self.dummy["right"])]
         columns = {}      # x -> (role, li box)
-        gates = []        # (letter or dummy, Gate)
-        units = []        # (letter, [column x])
+        gates = []        # (group, gate role, Gate)
+        placed = []       # (group, [column x])
         ends = []
         diff_right = None
-        shared = None
-        previous = None
-        for what, dev in seq:
-            g0 = self.geoms[dev]
-            # Units of one letter side by side stand on separate diffusions, so that each letter has as
-            # many fingers on an unshared source column as the other: A's at the row ends, B's here.
-            if what == previous:
-                shared = None
-            previous = what
-            if what == "dummy" or shared is None:
-                left = 0 if diff_right is None else diff_right + self.diff_space
-                t = db.Trans(db.Vector(left - g0.diff.left, -g0.diff.center().y))
-            else:
-                t = db.Trans(db.Vector(shared - g0.columns[0][0], -g0.diff.center().y))
-            cell.insert(db.CellInstArray(self.cells[dev].cell_index(), t))
-            g = g0.transformed(t)
+        last = None       # the last block placed, and the x of its last column
+        for unit in units:
             xs = []
-            for i, (x, b) in enumerate(g.columns):
-                role = "s" if (what == "dummy" or i % 2 == 0) else ("da" if what == "A" else "db")
-                if x in columns and columns[x][0] != role:
-                    raise ValueError(f"{self.pair.name}: column at x={x} is both {columns[x][0]} and {role}")
-                columns.setdefault(x, (role, b))
-                xs.append(x)
-            gates += [(what, gt) for gt in g.gates]
-            if what == "dummy":
-                ends.append(g)
-                shared = None
-            else:
-                units.append((what, xs))
-                shared = g.columns[-1][0]
-            diff_right = g.diff.right
+            for i, block in enumerate(unit.blocks):
+                g0 = self.geoms[block.device]
+                new = (block.fresh or last is None or unit.group == "dummy"
+                       or (i == 0 and last[0] == "dummy"))
+                if new:
+                    left = 0 if diff_right is None else diff_right + self._gap(last[1], block.device)
+                    t = db.Trans(db.Vector(left - g0.diff.left, -g0.diff.center().y))
+                else:
+                    t = db.Trans(db.Vector(last[2] - g0.columns[0][0], -g0.diff.center().y))
+                cell.insert(db.CellInstArray(self.cells[block.device].cell_index(), t))
+                g = g0.transformed(t)
+                if len(block.roles) != len(g.columns):
+                    raise ValueError(f"{self.name}: {len(block.roles)} column roles for the "
+                                     f"{len(g.columns)} columns of {block.device.cell}")
+                for (x, b), role in zip(g.columns, block.roles):
+                    if x in columns and columns[x][0] != role:
+                        raise ValueError(f"{self.name}: column at x={x} is both {columns[x][0]} and {role}")
+                    columns.setdefault(x, (role, b))
+                    if not xs or xs[-1] != x:
+                        xs.append(x)
+                gates += [(unit.group, block.gate, gt) for gt in g.gates]
+                if unit.group == "dummy":
+                    ends.append(g)
+                diff_right = g.diff.right
+                last = (unit.group, block.device, g.columns[-1][0])
+            if unit.group != "dummy":
+                placed.append((unit.group, xs))
         xs = sorted(columns)
         x_left, x_right = xs[0], xs[-1]
         li_lo = min(b.bottom for _, b in columns.values())
         li_hi = max(b.top for _, b in columns.values())
 
-        # trunk positions: gate taps over the outer dummy columns, drain landings one met3 pitch inside
-        pitch3 = LANDING_W + R["met3.space"]
-        x_tap = {"t": x_left, "b": x_right}
-        x_drain = {"da": x_left + pitch3, "db": x_right - pitch3}
+        # trunk positions from each row end inwards, gate taps over the outer dummy columns
+        x_trunk = {}
+        for side, x0, step in (("left", x_left, PITCH3), ("right", x_right, -PITCH3)):
+            for i, role in enumerate(plan.slots.get(side, ())):
+                x_trunk[role] = x0 + i * step
 
         # SOURCE AND DRAIN STRAPS
         band = (li_lo + BAND_INSET, li_hi - BAND_INSET)
-        ws = ((band[1] - band[0] - 2 * STRAP_SPACE) // 3) // 10 * 10
+        span = band[1] - band[0]
+        n = len(plan.straps)
+        ws = ((span - (n - 1) * STRAP_SPACE) // n) // 10 * 10
         across = ws >= MIN_VIA2_STRAP
         if across:
-            straps = {"da": (band[0], band[0] + ws), "s": ((band[0] + band[1]) // 2 - ws // 2, (band[0] + band[1]) // 2 + ws - ws // 2),
-                      "db": (band[1] - ws, band[1])}
+            straps = {}
+            for i, role in enumerate(plan.straps):
+                lo = band[0] + i * (span - ws) // (n - 1) // 5 * 5
+                straps[role] = (lo, lo + ws)
         else:
-            if band[1] - band[0] < MIN_VIA2_STRAP:
-                raise ValueError(f"{self.pair.name}: a {band[1] - band[0]} nm finger holds no source strap")
+            if span < MIN_VIA2_STRAP:
+                raise ValueError(f"{self.name}: a {span} nm finger holds no source strap")
+            if not plan.beside:
+                raise ValueError(f"{self.name}: {n} straps need {n * MIN_VIA2_STRAP + (n - 1) * STRAP_SPACE} nm "
+                                 f"across the finger, which leaves {span} nm")
             straps = {"s": band}
 
         # GATES
         pads = {"t": [], "b": []}
-        for what, gt in gates:
+        for what, role, gt in gates:
             for side, pad in gt.pads.items():
-                pads[side].append((what, gt, pad))
+                pads[side].append((what, role, gt, pad))
         m2_top = {"t": None, "b": None}     # outermost met2 edge so far, per side
         landings = {}
         taps = []         # met1 of the gate taps
@@ -252,40 +307,49 @@ class Row:
         risers = []
         for side in ("t", "b"):
             up = side == "t"
-            own = "A" if up else "B"
-            other = "B" if up else "A"
-            role = "ga" if up else "gb"
-            orole = "gb" if up else "ga"
-            mine = [(gt, pad) for what, gt, pad in pads[side] if what == own]
-            theirs = [(gt, pad) for what, gt, pad in pads[side] if what == other]
-            unit_pads = [pad for what, _, pad in pads[side] if what != "dummy"]
+            own, other = plan.gates.get(side, (None, None))
+            unit_pads = [pad for what, _, _, pad in pads[side] if what != "dummy"]
+            if not unit_pads:
+                continue
+            mine = [(gt, pad) for what, role, gt, pad in pads[side] if what != "dummy" and role == own]
+            theirs = [(gt, pad) for what, role, gt, pad in pads[side] if what != "dummy" and role == other]
+            stray = {role for what, role, _, _ in pads[side] if what != "dummy" and role not in (own, other)}
+            if stray:
+                raise ValueError(f"{self.name}: gate pads of {', '.join(sorted(stray))} on the "
+                                 f"{'top' if up else 'bottom'} side, which holds only {own} and {other}")
             edge = max(b.top for b in unit_pads) if up else min(b.bottom for b in unit_pads)
-            if theirs:
-                # li1 strap clear of the other letter's pads, joined to its own pads by stubs
-                lo = edge + R["li.space"] if up else edge - R["li.space"] - R["li.width"]
-                bar_y = (lo, lo + R["li.width"])
-                for gt, pad in mine:
-                    p.box("li1.drawing", db.Box(pad.left, min(pad.bottom, bar_y[0]), pad.right, max(pad.top, bar_y[1])))
+            if own is not None:
+                if theirs:
+                    # li1 strap clear of the other role's pads, joined to its own pads by stubs
+                    lo = edge + R["li.space"] if up else edge - R["li.space"] - R["li.width"]
+                    bar_y = (lo, lo + R["li.width"])
+                    for gt, pad in mine:
+                        p.box("li1.drawing", db.Box(pad.left, min(pad.bottom, bar_y[0]), pad.right,
+                                                    max(pad.top, bar_y[1])))
+                else:
+                    ref = unit_pads[0]
+                    bar_y = (ref.bottom, ref.top)
+                x_tap = x_trunk[own]
+                xs_bar = [b.left for _, b in mine] + [b.right for _, b in mine] + [x_tap - MCON_HALF,
+                                                                                   x_tap + MCON_HALF]
+                p.box("li1.drawing", db.Box(min(xs_bar), bar_y[0], max(xs_bar), bar_y[1]))
+                yc = (bar_y[0] + bar_y[1]) // 2
+                landings.setdefault(own, []).append(_tap(p, x_tap, yc))
+                taps.append(_tap_m1(x_tap, yc))
             else:
                 ref = unit_pads[0]
-                bar_y = (ref.bottom, ref.top)
-            xs_bar = [b.left for _, b in mine] + [b.right for _, b in mine] + [x_tap[side] - MCON_HALF,
-                                                                               x_tap[side] + MCON_HALF]
-            p.box("li1.drawing", db.Box(min(xs_bar), bar_y[0], max(xs_bar), bar_y[1]))
-            yc = (bar_y[0] + bar_y[1]) // 2
-            landings[role] = [_tap(p, x_tap[side], yc)]
-            taps.append(_tap_m1(x_tap[side], yc))
+                yc = (ref.bottom + ref.top) // 2
             m2_edge = yc + TAP_M2_HALF if up else yc - TAP_M2_HALF
             if theirs:
                 if up:
                     gy = (m2_edge + STRAP_SPACE, m2_edge + STRAP_SPACE + GATE_STRAP_W)
                 else:
                     gy = (m2_edge - STRAP_SPACE - GATE_STRAP_W, m2_edge - STRAP_SPACE)
-                far = x_tap["b" if up else "t"]
+                far = x_trunk[other]
                 xr = [gt.x for gt, _ in theirs] + [far]
                 gs = db.Box(min(xr) - M2_REACH, gy[0], max(xr) + M2_REACH, gy[1])
                 p.box("met2.drawing", gs)
-                gate_straps.append((orole, gs, far))
+                gate_straps.append((other, gs, far))
                 for gt, pad in theirs:
                     cy = pad.center().y
                     p.box("mcon.drawing", db.Box(gt.x - MCON_HALF, cy - MCON_HALF, gt.x + MCON_HALF, cy + MCON_HALF))
@@ -300,14 +364,20 @@ class Row:
                 m2_edge = gy[1] if up else gy[0]
             m2_top[side] = m2_edge
         for orole, gs, far in gate_straps:
-            landings[orole].append(_via2(p, far, gs.center().y))
+            landings.setdefault(orole, []).append(_via2(p, far, gs.center().y))
         for riser, gs in risers:
             via1(p, riser, gs)
 
         if not across:
-            top_edge, bottom_edge = m2_top["t"], m2_top["b"]
-            straps["da"] = (top_edge + STRAP_SPACE, top_edge + STRAP_SPACE + BESIDE_STRAP_W)
-            straps["db"] = (bottom_edge - STRAP_SPACE - BESIDE_STRAP_W, bottom_edge - STRAP_SPACE)
+            above, below = plan.beside
+            # a side without gate pads takes its strap next to the columns
+            top_edge = li_hi if m2_top["t"] is None else m2_top["t"]
+            bottom_edge = li_lo if m2_top["b"] is None else m2_top["b"]
+            straps[above] = (top_edge + STRAP_SPACE, top_edge + STRAP_SPACE + BESIDE_STRAP_W)
+            straps[below] = (bottom_edge - STRAP_SPACE - BESIDE_STRAP_W, bottom_edge - STRAP_SPACE)
+        missing = {role for role, _ in columns.values()} - set(straps)
+        if missing:
+            raise ValueError(f"{self.name}: columns of {', '.join(sorted(missing))} have no strap")
 
         # columns: li, mcons, met1, and the via to their strap
         m2 = {}
@@ -316,16 +386,16 @@ class Row:
                 b = db.Box(x_left - M2_REACH, y0, x_right + M2_REACH, y1)
             else:
                 own_x = [x for x, (r, _) in columns.items() if r == role]
-                b = db.Box(min(own_x + [x_drain[role]]) - M2_REACH, y0, max(own_x + [x_drain[role]]) + M2_REACH, y1)
+                b = db.Box(min(own_x + [x_trunk[role]]) - M2_REACH, y0, max(own_x + [x_trunk[role]]) + M2_REACH, y1)
             p.box("met2.drawing", b)
             m2[role] = b
         for x in xs:
             role, b = columns[x]
             lo, hi = b.bottom, b.top
-            if not across and role == "da":
-                hi = m2["da"].top + BAND_INSET
-            if not across and role == "db":
-                lo = m2["db"].bottom - BAND_INSET
+            if not across and role == plan.beside[0]:
+                hi = m2[role].top + BAND_INSET
+            if not across and role == plan.beside[1]:
+                lo = m2[role].bottom - BAND_INSET
             # Where Magic does not interleave the gate contacts, the gate tap sits close above or below the
             # outer column, so the column's met1 is cut back to met1.2 from it.
             for t in taps:
@@ -338,25 +408,22 @@ class Row:
             p.box("met1.drawing", m1)
             mcon(p, b, m1 & db.Box(x - COL_HALF, b.bottom, x + COL_HALF, b.top))
             via1(p, m1, m2[role])
-        for role in ("da", "db"):
-            landings[role] = [_via2(p, x_drain[role], m2[role].center().y)]
+        for role in straps:
+            if role != "s":
+                landings.setdefault(role, []).append(_via2(p, x_trunk[role], m2[role].center().y))
 
-        # source feed: the column shared by each A-B pair of units, else the middle column
-        feeds = []
-        for i in range(0, len(units) - 1, 2):
-            (a, ax), (b, bx) = units[i], units[i + 1]
-            if a == b or ax[-1] != bx[0]:
-                feeds = []
-                break
-            feeds.append(ax[-1])
-        if not feeds:
-            mid = [x for x in xs if columns[x][0] == "s"]
-            feeds = [mid[len(mid) // 2]]
+        # SOURCE FEED
+        feeds = self._feeds(placed, columns, x_trunk)
         sy = m2["s"].center().y
         for x in feeds:
             p.box("via2.drawing", db.Box(x - VIA2_HALF, sy - VIA2_HALF, x + VIA2_HALF, sy + VIA2_HALF))
         half = max(TRUNK_W // 2, m2["s"].height() // 2)
         feed_bar = db.Box(min(feeds) - LANDING_W // 2, sy - half, max(feeds) + LANDING_W // 2, sy + half)
+        for role, x in x_trunk.items():
+            if role in landings and feed_bar.left - R["met3.space"] < x + TRUNK_W // 2 \
+                    and x - TRUNK_W // 2 < feed_bar.right + R["met3.space"]:
+                raise ValueError(f"{self.name}: the source feed bar meets the {role} trunk; the units are too "
+                                 "narrow for the trunks over the row ends")
         p.box("met3.drawing", feed_bar)
         cx = (min(feeds) + max(feeds)) // 2 // 5 * 5
         landings["s"] = [db.Box(cx - LANDING_W // 2, feed_bar.bottom, cx + LANDING_W // 2, feed_bar.top)]
@@ -379,3 +446,28 @@ class Row:
                 else:
                     p.box("li1.drawing", db.Box(outer.left, bar.bottom, outer.right, outer.bottom))
         return landings
+
+    def _feeds(self, placed: list, columns: dict, x_trunk: dict) -> list:
+        """Source columns that take a via2 to the feed bar."""
+        feeds = []
+        if self.plan.feeds == "pairs":
+            # the column shared by each A-B pair of units
+            for i in range(0, len(placed) - 1, 2):
+                (a, ax), (b, bx) = placed[i], placed[i + 1]
+                if a == b or ax[-1] != bx[0]:
+                    feeds = []
+                    break
+                feeds.append(ax[-1])
+        else:
+            # every column two units share, clear of the trunks over the row ends
+            reach = TRUNK_W // 2 + R["met3.space"] + LANDING_W // 2
+            lo = max([x_trunk[r] for r in self.plan.slots.get("left", ())] + [min(columns)]) + reach
+            hi = min([x_trunk[r] for r in self.plan.slots.get("right", ())] + [max(columns)]) - reach
+            for (_, ax), (_, bx) in zip(placed, placed[1:]):
+                x = ax[-1]
+                if x == bx[0] and columns[x][0] == "s" and lo <= x <= hi:
+                    feeds.append(x)
+        if not feeds:
+            mid = [x for x in sorted(columns) if columns[x][0] == "s"]
+            feeds = [mid[len(mid) // 2]]
+        return feeds

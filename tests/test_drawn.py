@@ -19,13 +19,16 @@ def built(tmp_path_factory):
     return out
 
 
-def _netlist_sizes(text: str) -> dict:
-    sizes = {}
+def _netlist_fingers(text: str) -> dict:
+    """Fingers of each (l, w/nf) in nm over the devices of a generated netlist."""
+    fingers = {}
     for line in text.splitlines():
-        m = re.match(r"^(XM[AB])\s.*\sw=(\S+)\s+l=(\S+)\s+nf=(\d+)\s*$", line)
+        m = re.match(r"^X\S+\s.*\sw=(\S+)\s+l=(\S+)\s+nf=(\d+)\s*$", line)
         if m:
-            sizes[m.group(1)] = (float(m.group(2)), float(m.group(3)), int(m.group(4)))
-    return sizes
+            w, l, nf = float(m.group(1)), float(m.group(2)), int(m.group(3))
+            key = (round(l * 1000), round(w / nf * 1000))
+            fingers[key] = fingers.get(key, 0) + nf
+    return fingers
 
 
 @pytest.mark.parametrize("path", GOOD, ids=[p.stem for p in GOOD])
@@ -34,20 +37,13 @@ def test_drawn_devices_match_spec_and_netlist(built, path):
     k = kit.load(s.kit)
     ly, top = read(built / "gds" / f"{s.name}.gds", s.name)
     fingers = Extraction(k, ly, top).fingers()
-    units = [f for f in fingers if not f.dummy]
-    dummies = [f for f in fingers if f.dummy]
-    assert len(units) == 2 * s.fingers
-    assert len(dummies) == 2 * s.rows * s.dummies
-    lengths = {f.box.width() for f in fingers}
-    widths = {f.box.height() for f in fingers}
-    assert lengths == {round(s.l * 1000)} and widths == {round(s.w_finger * 1000)}
-    sizes = _netlist_sizes((built / "netlist" / f"{s.name}.spice").read_text())
-    assert set(sizes) == {"XMA", "XMB"}
-    (length,), (width,) = lengths, widths
-    for w, l, nf in sizes.values():
-        assert nf == s.fingers
-        assert round(l * 1000) == length
-        assert round(w * 1000) == width * nf
+    drawn = {}
+    for f in fingers:
+        if not f.dummy:
+            key = (f.box.width(), f.box.height())
+            drawn[key] = drawn.get(key, 0) + 1
+    assert len([f for f in fingers if f.dummy]) == 2 * s.rows * s.dummies
+    assert drawn == _netlist_fingers((built / "netlist" / f"{s.name}.spice").read_text())
 
 
 def test_magic_draws_a_size_as_the_kit_predicts(tmp_path):

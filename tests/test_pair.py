@@ -111,7 +111,7 @@ def lean(tmp_path_factory):
 def test_lean_pair_area_against_the_kit_device(lean):
     """pair_p_lean within 1.25 times the same ten fingers drawn by the kit's generator with its own ring."""
     (s,) = spec.load(GOOD / "pair_p_lean.py")
-    ref = area.kit_reference(s)
+    (ref,) = s.kit_references()
     assert (ref.nf, ref.w, ref.guard) == (10, 5.0, 1)
     cell, kit_device = area.compare(s, lean / "gds" / "pair_p_lean.gds", lean / "devices")
     print(f"pair_p_lean {cell:.2f} um2, kit device {kit_device:.2f} um2, ratio {cell / kit_device:.3f}")

@@ -26,6 +26,15 @@ GARBLED = {
     "l_off_drawn_step": ("l", "nearest sizes drawn exactly are 0.42 and 0.43 um"),
     "wf_off_drawn_step": ("w", "nearest sizes drawn exactly are 0.42 and 0.43 um"),
     "l_drawn_across_bin": ("l", "in another model bin than 0.995 um"),
+    "mirror_centroid": ("pattern", "gives R and A different centroids"),
+    "mirror_ratio": ("pattern", "a 1:4 output needs 4"),
+    "mirror_letters": ("pattern", "only the letters R, A"),
+    "cascode_mixed_shared": ("shared", "hvdifftap.21 to .23"),
+    "cascode_finger_width": ("w_upper", "one finger width"),
+    "cascode_split_pair": ("stacks", "one stack only"),
+    "cascode_centroid": ("pattern", "different centroids"),
+    "cascode_fingers": ("fingers_lower", "multiple of 4"),
+    "cascode_polarity": ("upper", "two polarities"),
 }
 
 # The second review's random draw as drawn: (case, device, w, l, fingers, pattern, rows, dummies, ring, body),

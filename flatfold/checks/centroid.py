@@ -11,19 +11,23 @@ GRID = 5                    # nm, the kit's manufacturing grid
 
 @dataclass(frozen=True)
 class Matched:
-    drains: tuple           # one drain net per group
+    drains: tuple           # one drain net per group over the source, all on one centroid
     source: str
     dummies: int            # dummy fingers at each end of every row
+    stacked: tuple = ()     # further sets on one centroid each: ((source, drain), ...) per set, a cascode's uppers
+
+    def sets(self) -> list[tuple]:
+        return [tuple((self.source, d) for d in self.drains)] + [tuple(s) for s in self.stacked]
 
 
 def _role(f: Finger, m: Matched) -> str | None:
-    """The group a finger belongs to, by its drain net; 'dummy' for gate, source and drain on one net."""
+    """The group a finger belongs to, named by its drain net; 'dummy' for gate, source and drain on one net."""
     if f.dummy:
         return "dummy"
     for a, b in ((f.left, f.right), (f.right, f.left)):
-        if a.labels == {m.source} and len(b.labels) == 1:
-            (drain,) = b.labels
-            if drain in m.drains:
+        if len(a.labels) == 1 and len(b.labels) == 1:
+            (source,), (drain,) = a.labels, b.labels
+            if any((source, drain) in s for s in m.sets()):
                 return drain
     return None
 
@@ -40,7 +44,7 @@ def judge(island: Island, m: Matched) -> list[str]:
     if not island.fingers:
         raise CheckError(f"no gate inside the cell boundary at {at(island.box.p1)} um")
     problems = []
-    groups = {d: [] for d in m.drains}
+    groups = {d: [] for s in m.sets() for _, d in s}
     for f in island.fingers:
         r = _role(f, m)
         if r is None:
@@ -57,14 +61,16 @@ def judge(island: Island, m: Matched) -> list[str]:
     # CENTROIDS
     # A mean need not lie on the grid, so two groups agree when they are less than half a grid step apart.
     c = {d: centroid(fs) for d, fs in groups.items()}
-    worst = max(combinations(sorted(c), 2), default=None,
-                key=lambda p: max(abs(c[p[0]][0] - c[p[1]][0]), abs(c[p[0]][1] - c[p[1]][1])))
-    if worst:
-        a, b = worst
-        dx, dy = c[b][0] - c[a][0], c[b][1] - c[a][1]
-        if max(abs(dx), abs(dy)) * 2 >= GRID:
-            problems.append(f"the centroids of {a} and {b} are {float(dx) / 1000:.4f} um apart in x and "
-                            f"{float(dy) / 1000:.4f} um in y, off the 0.005 um grid")
+    for s in m.sets():
+        names = sorted(d for _, d in s)
+        worst = max(combinations(names, 2), default=None,
+                    key=lambda p: max(abs(c[p[0]][0] - c[p[1]][0]), abs(c[p[0]][1] - c[p[1]][1])))
+        if worst:
+            a, b = worst
+            dx, dy = c[b][0] - c[a][0], c[b][1] - c[a][1]
+            if max(abs(dx), abs(dy)) * 2 >= GRID:
+                problems.append(f"the centroids of {a} and {b} are {float(dx) / 1000:.4f} um apart in x and "
+                                f"{float(dy) / 1000:.4f} um in y, off the 0.005 um grid")
 
     # DUMMIES AT THE ROW ENDS
     rows: dict = {}

@@ -1,4 +1,6 @@
+from .cascode import Cascode
+from .mirror import Mirror
 from .pair import Pair
 
 # Calls a spec file may make
-PRIMITIVES = {"Pair": Pair}
+PRIMITIVES = {"Pair": Pair, "Mirror": Mirror, "Cascode": Cascode}

@@ -2,18 +2,15 @@ from __future__ import annotations
 
 import re
 from dataclasses import dataclass, field
-from fractions import Fraction
 from pathlib import Path
 
 from .. import kit as kitmod
 from .. import magic, place
 from ..checks.centroid import Matched
 from ..checks.rings import Ring
-from ..errors import SpecError
+from .fields import Fields, centroids, describe
 
 ROLES = ("da", "db", "ga", "gb", "s", "body")
-NAME = re.compile(r"^[a-z][a-z0-9_]*$")
-NET = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 def _swap(row: str) -> str:
@@ -53,72 +50,28 @@ class Pair:
         return round(self.w / self.fingers, 6)
 
     def validate(self, path) -> None:
-        def bad(fieldname, msg):
-            raise SpecError(path, fieldname, msg)
-
-        if not isinstance(self.name, str) or not NAME.match(self.name):
-            bad("name", f"{self.name!r} must be lower case letters, digits and _, starting with a letter")
-        if self.kit not in kitmod.KITS:
-            bad("kit", f"kit {self.kit!r} is unknown; this library knows: {', '.join(kitmod.KITS)}")
-        kit = kitmod.load(self.kit)     # a known kit that is missing on this machine is a kit error
-        if self.device not in kitmod.DEVICES:
-            bad("device", f"{self.device!r} is not one of {', '.join(kitmod.DEVICES)}")
-        for fname in ("w", "l"):
-            v = getattr(self, fname)
-            if not isinstance(v, (int, float)) or isinstance(v, bool) or v <= 0:
-                bad(fname, f"{v!r} must be a positive number of um")
-            if not kit.on_grid(v):
-                bad(fname, f"{v} um is off the {kit.grid} um grid")
-        if not isinstance(self.fingers, int) or isinstance(self.fingers, bool) or self.fingers < 2:
-            bad("fingers", f"{self.fingers!r} must be a whole number >= 2")
-        if not isinstance(self.rows, int) or isinstance(self.rows, bool) or not 1 <= self.rows <= 8:
-            bad("rows", f"{self.rows!r} must be a whole number from 1 to 8")
+        f = Fields(self, path)
+        f.name()
+        kit = f.kit()
+        f.device("device")
+        f.whole("fingers", 2)
+        f.whole("rows", 1, 8)
         if (not isinstance(self.pattern, str) or not re.fullmatch(r"[AB]+", self.pattern)
                 or self.pattern.count("A") != self.pattern.count("B")):
-            bad("pattern", f"{self.pattern!r} must hold only the letters A and B, as many of each "
-                           "(ABBA, BAAB, ABAB ...)")
+            f.bad("pattern", f"{self.pattern!r} must hold only the letters A and B, as many of each "
+                             "(ABBA, BAAB, ABAB ...)")
         n = self.appearances
         if self.fingers % n or (self.fingers // n) % 2:
-            bad("fingers", f"{self.fingers} fingers over {n} appearances of each letter: each appearance "
-                           f"needs an even number of fingers, so fingers must be a multiple of {2 * n}")
-        wf = self.w / self.fingers
-        if not kit.on_grid(wf):
-            bad("w", f"w/fingers = {wf:g} um is off the {kit.grid} um grid")
-        try:
-            kit.check_drawn(self.device, wf, self.l)
-        except kitmod.KitError as e:
-            bad("l" if str(e).startswith("l =") else "w", str(e))
-        if not isinstance(self.dummies, int) or isinstance(self.dummies, bool) or not 1 <= self.dummies <= 4:
-            bad("dummies", f"{self.dummies!r} must be a whole number from 1 to 4: a matched group has "
-                           "dummies at both ends of every row")
-        want = "ntap" if self.device.startswith("pfet") else "ptap"
-        if self.ring != want:
-            bad("ring", f"{self.ring!r}: a {self.device} group takes a {want} ring (its body)")
-        if not isinstance(self.nets, dict) or set(self.nets) != set(ROLES):
-            bad("nets", f"must name exactly the roles {', '.join(ROLES)}")
-        names = list(self.nets.values())
-        for v in names:
-            if not isinstance(v, str) or not NET.match(v):
-                bad("nets", f"{v!r} is not a net name (a letter, then letters, digits and _)")
-        if len(set(n.upper() for n in names)) != len(names):
-            bad("nets", "two roles share one net")
-        if not isinstance(self.current, dict):
-            bad("current", "must map nets to currents in A")
-        for k, v in self.current.items():
-            if k not in names:
-                bad("current", f"{k!r} is not one of the pair's nets")
-            if not isinstance(v, (int, float)) or isinstance(v, bool) or not 0 < v < 0.1:
-                bad("current", f"{k}: {v!r} must be a current in A, 0 < I < 0.1")
-        pos = {"A": [], "B": []}
-        for r, row in enumerate(self.row_patterns()):
-            for x, letter in enumerate(row):
-                pos[letter].append((x, r))
-        cen = {k: (sum(Fraction(p[0]) for p in v) / len(v), sum(Fraction(p[1]) for p in v) / len(v))
-               for k, v in pos.items()}
+            f.bad("fingers", f"{self.fingers} fingers over {n} appearances of each letter: each appearance "
+                             f"needs an even number of fingers, so fingers must be a multiple of {2 * n}")
+        f.size(kit, self.device, "w", "l", self.fingers)
+        f.dummies()
+        f.ring(self.device)
+        f.current(f.nets(ROLES))
+        cen = centroids(self.row_patterns())
         if cen["A"] != cen["B"]:
-            bad("pattern", f"{self.pattern!r} in {self.rows} row(s) gives A and B different centroids "
-                           f"({float(cen['A'][0]):g}, {float(cen['A'][1]):g}) and "
-                           f"({float(cen['B'][0]):g}, {float(cen['B'][1]):g}) in unit steps")
+            f.bad("pattern", f"{self.pattern!r} in {self.rows} row(s) gives A and B different centroids "
+                             f"{describe(cen['A'])} and {describe(cen['B'])} in unit steps")
 
     # VIEWS
 
@@ -145,7 +98,38 @@ class Pair:
         return [Ring(self.ring, self.nets["body"])]
 
     def devices(self) -> list[magic.Device]:
-        return place.devices(self)
+        return place.variants(self.device, self.w_finger, self.l, (self.unit_fingers, self.dummies))
+
+    def kit_references(self) -> list[magic.Device]:
+        """The same fingers, dummies included, as one device of the kit's generator with its own guard ring."""
+        per_row = self.fingers // self.rows * 2 + 2 * self.dummies
+        return [magic.Device(self.device, self.w_finger, self.l, per_row * self.rows, guard=1)]
+
+    def plan(self, interleaved) -> place.Plan:
+        wf, l, u, d = self.w_finger, self.l, self.unit_fingers, self.dummies
+        dev = magic.Device(self.device, wf, l, u, 1, 1)
+        if interleaved(dev):
+            unit = {"A": dev, "B": dev}
+        else:
+            unit = {"A": magic.Device(self.device, wf, l, u, 1, 0), "B": magic.Device(self.device, wf, l, u, 0, 1)}
+        drain = {"A": "da", "B": "db"}
+        gate = {"A": "ga", "B": "gb"}
+        # The left dummy's pads go below and the right one's above, clear of the gate taps at the row ends.
+        left = place.Unit("dummy", (place.Block(magic.Device(self.device, wf, l, d, 0, 1), ("s",) * (d + 1), "s"),))
+        right = place.Unit("dummy", (place.Block(magic.Device(self.device, wf, l, d, 1, 0), ("s",) * (d + 1), "s"),))
+        rows = []
+        for letters in self.row_patterns():
+            units = [left]
+            for i, c in enumerate(letters):
+                roles = tuple("s" if j % 2 == 0 else drain[c] for j in range(u + 1))
+                # Units of one letter side by side stand on separate diffusions, so that each letter has as
+                # many fingers on an unshared source column as the other: A's at the row ends, B's here.
+                fresh = i > 0 and letters[i - 1] == c
+                units.append(place.Unit(c, (place.Block(unit[c], roles, gate[c], fresh),)))
+            rows.append(units + [right])
+        return place.Plan(rows=rows, straps=("da", "s", "db"), beside=("da", "db"),
+                          gates={"t": ("ga", "gb"), "b": ("gb", "ga")},
+                          slots={"left": ("ga", "da"), "right": ("gb", "db")}, feeds="pairs", nets=dict(self.nets))
 
     # LAYOUT
 

@@ -1,0 +1,7 @@
+# Cascode test case: one stack of nfet_01v8_lvt 8 x 4.99 um / 0.5 um under nfet_01v8_lvt 4 x 4.99 um / 0.35 um,
+# sharing diffusion columns. With cascode_n_split, the same devices split, it gives the middle node's extra
+# capacitance in the split form.
+Cascode("cascode_n_stack", lower="nfet_01v8_lvt", upper="nfet_01v8_lvt", w_lower=39.92, l_lower=0.5,
+        fingers_lower=8, w_upper=19.96, l_upper=0.35, fingers_upper=4, stacks=1, pattern="A", rows=1, shared=True,
+        dummies=1, ring="ptap", nets={"s": "S", "gl": "VBN", "gu": "GU", "m": "M", "d": "D", "body": "VSS"},
+        current={"S": 19.96e-6, "M": 19.96e-6, "D": 19.96e-6})
