@@ -31,7 +31,8 @@ build/gds/%.gds build/netlist/%.spice build/gds/%_abut.gds build/netlist/%_abut.
 extract: gds netlist
 	$(SIGNOFF) extract signoff/primitives.toml
 
-# Centroid, dummy and ring checks on the GDS of each case and its composite, one line a cell and check.
+# Centroid, dummy, ring and electromigration checks on the GDS of each case and its composite, one line a cell
+# and check.
 check-layout: gds
 	$(PYTHON) -m flatfold check-layout $(CASES) --out build
 

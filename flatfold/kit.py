@@ -46,6 +46,9 @@ RULES = {
     "nwell.enc_ntap": 0.18,      # nwell.5
 }
 
+# The technology LEF under the kit's root: its grid, and the current densities of the electromigration check
+TECH_LEF = Path("libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
+
 # Drawing rules of Magic's generator that the placer takes for each device (sky130A.tcl under $PDK_ROOT).
 GENERATOR_RULES = ("diff_spacing", "diff_tap_space")
 
@@ -75,7 +78,6 @@ class Kit:
     grid: float                     # um
     bins: dict = field(default_factory=dict)      # device -> [Bin]
     layers: dict = field(default_factory=dict)    # "met1.drawing" -> (layer, datatype)
-    dc_density: dict = field(default_factory=dict)  # "met1" -> mA/um (or mA per cut for vias)
     generator: dict = field(default_factory=dict)   # device -> {rule: um} of Magic's generator
 
     def layer(self, name: str) -> tuple[int, int]:
@@ -216,19 +218,14 @@ def _parse_lyp(path: Path) -> dict:
     return layers
 
 
-def _parse_tlef(path: Path) -> tuple[float, dict]:
+def _parse_tlef(path: Path) -> float:
+    """The manufacturing grid of the kit's technology LEF, um."""
     if not path.is_file():
         raise KitError(f"technology LEF {path} is missing")
-    text = path.read_text()
-    g = re.search(r"^\s*MANUFACTURINGGRID\s+%s\s*;" % _NUM, text, re.M)
+    g = re.search(r"^\s*MANUFACTURINGGRID\s+%s\s*;" % _NUM, path.read_text(), re.M)
     if not g:
         raise KitError(f"{path}: no MANUFACTURINGGRID")
-    dens = {}
-    for m in re.finditer(r"^LAYER\s+(\S+)\s*$(.*?)^END\s+\1", text, re.M | re.S):
-        d = re.search(r"DCCURRENTDENSITY\s+AVERAGE\s+%s" % _NUM, m.group(2))
-        if d:
-            dens[m.group(1)] = float(d.group(1))
-    return float(g.group(1)), dens
+    return float(g.group(1))
 
 
 def _parse_generator(path: Path) -> dict:
@@ -277,7 +274,7 @@ def load(name: str = "sky130") -> Kit:
                     break
         if dev not in bins:
             raise KitError(f"no model of sky130_fd_pr__{dev} in the files of {lib}")
-    grid, dens = _parse_tlef(root / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef")
+    grid = _parse_tlef(root / TECH_LEF)
     layers = _parse_lyp(root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp")
     generator = _parse_generator(root / "libs.tech" / "magic" / "sky130A.tcl")
-    return Kit(name=name, root=root, grid=grid, bins=bins, layers=layers, dc_density=dens, generator=generator)
+    return Kit(name=name, root=root, grid=grid, bins=bins, layers=layers, generator=generator)

@@ -212,11 +212,11 @@ def test_diffusion_outside_the_ring_fails(tmp_path):
 
 # DRIVER
 
-def test_unbuilt_cells_fail_both_checks(tmp_path, capsys):
+def test_unbuilt_cells_fail_every_check(tmp_path, capsys):
     from flatfold import spec
     specs = spec.load(Path(__file__).parent / "cases" / "good" / "pair_p_abba.py")
     assert checks.run(specs, tmp_path) == 1
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 4
+    assert len(lines) == 6
     assert all(l.startswith("FAIL ") and "cannot run" in l and "is missing" in l for l in lines)
-    assert [l.split()[1] for l in lines] == ["centroid", "ring", "centroid", "ring"]
+    assert [l.split()[1] for l in lines] == ["centroid", "ring", "em"] * 2

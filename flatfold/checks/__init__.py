@@ -4,10 +4,10 @@ from pathlib import Path
 
 from .. import composite
 from .. import kit as kitmod
-from . import centroid, rings
+from . import centroid, em, rings
 from .layout import CheckError, counted, extract
 
-CHECKS = ("centroid", "ring")
+CHECKS = ("centroid", "ring", "em")
 
 
 def _centroid(ex, islands, spec) -> tuple[list, str]:
@@ -17,7 +17,8 @@ def _centroid(ex, islands, spec) -> tuple[list, str]:
         tag = f"copy {n + 1} of {len(islands)}: " if len(islands) > 1 else ""
         problems += [tag + p for p in centroid.judge(island, m)]
     rows = len({f.y for f in islands[0].fingers})
-    return problems, (f"{' and '.join(m.drains)} on one centroid, {counted(rows, 'row')} with "
+    sets = ", ".join(f"{' and '.join(d for _, d in s)} on one centroid" for s in m.sets())
+    return problems, (f"{sets}, {counted(rows, 'row')} with "
                       f"{counted(m.dummies, 'dummy finger')} at each end, {counted(len(islands), 'placed copy')}")
 
 
@@ -34,11 +35,19 @@ def _ring(ex, islands, spec) -> tuple[list, str]:
                       f"{counted(len(islands), 'placed copy')}")
 
 
+def _em(ex, islands, spec) -> tuple[list, str]:
+    problems, loads = em.judge(ex, islands, spec.current, em.densities(ex.kit.root / em.LEF))
+    copies = counted(len(islands), "placed copy")
+    if not loads:
+        return problems, f"no net of the spec has a scheduled current, {copies}"
+    return problems, f"{em.least(loads)}; {copies}"
+
+
 def first_line(e: Exception) -> str:
     return (str(e).splitlines() or [""])[0]
 
 
-JUDGES = {"centroid": _centroid, "ring": _ring}
+JUDGES = {"centroid": _centroid, "ring": _ring, "em": _em}
 
 
 def check_cell(kit: kitmod.Kit, gds: Path, cell: str, spec, copies: int) -> list[tuple[str, str, str]]:
@@ -68,7 +77,7 @@ def check_cell(kit: kitmod.Kit, gds: Path, cell: str, spec, copies: int) -> list
 
 
 def run(specs: list, out: Path) -> int:
-    """Both checks on each primitive and its abutment composite; one line a cell and check; 1 on any FAIL."""
+    """Every check on each primitive and its abutment composite; one line a cell and check; 1 on any FAIL."""
     failed = 0
     for spec in specs:
         kit = kitmod.load(spec.kit)
