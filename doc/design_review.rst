@@ -458,3 +458,58 @@ changes, B budgets) with the impact.
        reads every finger of every good case back from its GDS against the spec and the netlist.
        ``tests/test_spec.py::test_random_draw_judged_on_the_drawn_size`` and the garbled cases
        l_off_drawn_step, wf_off_drawn_step and l_drawn_across_bin.
+   * - DR-49 The hand analysis' stacks do not tile a stack that shares its diffusion.
+     - M_sink is 94 fingers of 4.99 um (94 is 2 x 47) under M_casc_n's 48 fingers of 4.84 um, and M_src
+       156 of 4.96 um under M_casc_p's 118 of 4.92 um. A shared stack takes one finger width, and each
+       unit of a pair of stacks an even number of fingers of each device, with two or more units a stack
+       for one centroid. ``Cascode`` refuses both stacks as sized.
+     - O, the OTA layout
+     - The test cases take the lower device's finger for both devices, with counts that tile, at a quarter
+       of the OTA's widths (DR-53): cascode_n_fold 24 x 4.99 um under 12 x 4.99 um, and cascode_p_src
+       40 x 4.96 um under 32 x 4.96 um. The analysis is to size each stack with one finger width and
+       counts that tile.
+     - handled for the test cases: cascode_n_fold and cascode_p_src with their composites in
+       ``signoff run -v signoff/primitives.toml`` (drc, lvs, pex). The garbled cases cascode_finger_width
+       and cascode_fingers. Open: the OTA core's sizing (issue 10).
+   * - DR-50 A PMOS group more than about 30 um across fails LU.3.
+     - cascode_p_src at the OTA's full width in six rows, 70 by 50 um inside its ntap ring, failed Magic's
+       LU.3 at 118 places: p+ diffusion more than 15 um from an n tap. The ring is the group's only tap.
+     - B, blocks sign-off
+     - cascode_p_src is drawn in two rows, each along the ring. The placer draws no tap inside a ring yet,
+       so the OTA's PMOS groups keep every p+ diffusion within 15 um of their ring, or the placer gains tap
+       rows that the ring check accepts.
+     - handled for the test case: cascode_p_src and its composite in ``signoff run -v
+       signoff/primitives.toml`` (drc). Open: the OTA layout (issue 16).
+   * - DR-51 Five straps across a finger stand off the grid.
+     - cascode_n_fold and cascode_p_src failed x.1b (OFFGRID) on via, met2, via2 and met3: the placer
+       spread five straps evenly over the band and put their edges between grid points.
+     - B, blocks sign-off
+     - Each strap's lower edge is snapped down to 0.005 um. The pairs' three straps were already on the
+       grid, and every pair GDS is unchanged by XOR.
+     - handled: the cascode cells in ``signoff run -v signoff/primitives.toml`` (drc).
+   * - DR-52 Two landings of one trunk leave a met3 notch.
+     - mirror_n_narrow failed m3.2 and met3.2: IN's gate tap and the landing of its drain strap beside the
+       row stood 0.13 um apart at one x, and the trunk between them is narrower than the landings.
+     - B, blocks sign-off
+     - Landings of one trunk closer than 0.3 um are joined by a met3 bridge as wide as both.
+     - handled: mirror_n_narrow and its composite in ``signoff run -v signoff/primitives.toml`` (drc).
+   * - DR-53 Stacks at the OTA's full width cost more CI time than the whole budget leaves.
+     - With cascode_n_fold and cascode_p_src at the OTA's widths (96 and 156 lower fingers a stack), Magic's
+       DRC of their composites alone took 147 and 402 s, and the DRC of the 52 cells 1595 s against 193 s
+       for the 34 pair cells before. Their extracted netlists hold 15525 resistors and 894 devices, and one
+       run of the cascode bench took 118 s at ss -40 C, 59 CPU minutes for its 30 points.
+     - B, the 60 minute limit of CI on 2 cores
+     - The two pairs of stacks are drawn at a quarter of the OTA's widths, at its fingers, lengths, current
+       density and operating point, which set the figures that the bench judges. The OTA's own stacks are
+       judged in the OTA's layout.
+     - handled: the budget in doc/budget.md, measured by ``.ci/run`` on a clean clone.
+   * - DR-54 The cascode bench's gate loops do not settle directly on extracted stacks.
+     - With its gates held by loops (1e4 V/V and 1e8 V/A) the bench's operating point fell back to gmin
+       and source stepping, then to a transient op, on the extracted cells, and took up to 11 minutes a
+       run. Gentler loops (1e3 V/V, 1e6 V/A) with a nodeset on every inner node still stepped gmin.
+     - B, the 60 minute limit of CI on 2 cores
+     - The gates are bench sources that the control block moves by secant steps, a fixed count at most,
+       until each middle node is within 0.05 mV of its voltage and each lower device within 0.01% of its
+       current. A stack whose search ends unfound reads 0. One AC run then gives every figure. On the
+       schematic the figures agree with the loops' to 0.1%.
+     - handled: ``tests/test_cascode_bench.py``. The search's steps stand in each run's log.

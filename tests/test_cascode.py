@@ -27,8 +27,8 @@ def test_pair_netlist_stacks_each_cascode_on_its_own_middle_node():
     lines = s.netlist("x").splitlines()
     assert [l for l in lines if l.startswith(".subckt")][0].split()[2:] == \
         ["S", "VBN", "GA", "GB", "FA", "FB", "OA", "OB", "VSS"]
-    assert "XLA FA VBN S VSS sky130_fd_pr__nfet_01v8_lvt w=479.04 l=0.5 nf=96" in lines
-    assert "XUB OB GB FB VSS sky130_fd_pr__nfet_01v8_lvt w=239.52 l=0.35 nf=48" in lines
+    assert "XLA FA VBN S VSS sky130_fd_pr__nfet_01v8_lvt w=119.76 l=0.5 nf=24" in lines
+    assert "XUB OB GB FB VSS sky130_fd_pr__nfet_01v8_lvt w=59.88 l=0.35 nf=12" in lines
 
 
 @pytest.mark.parametrize("over, field", [

@@ -10,10 +10,10 @@ NAMES = r"rout_\w+"
 
 # Stack figure: its drain's test source and the source's terminal on the cell's side
 STACKS = {
-    "nfold_a": ("Vdrain_nfold_a", "oa_nfold"),
-    "nfold_b": ("Vdrain_nfold_b", "ob_nfold"),
-    "psrc_a": ("Vdrain_psrc_a", "oa_psrc"),
-    "psrc_b": ("Vdrain_psrc_b", "ob_psrc"),
+    "nfold_a": ("Vdrain_nfold_a", "d_nfold_a"),
+    "nfold_b": ("Vdrain_nfold_b", "d_nfold_b"),
+    "psrc_a": ("Vdrain_psrc_a", "d_psrc_a"),
+    "psrc_b": ("Vdrain_psrc_b", "d_psrc_b"),
     "nstack": ("Vdrain_nstack", "d_nstack"),
     "nsplit": ("Vdrain_nsplit", "d_nsplit"),
     "nvt": ("Vdrain_nvt", "d_nvt"),
@@ -83,7 +83,7 @@ def test_conductance_floor(tmp_path, plain, conductance, floors, measured):
     assert figures["rout_ratio"] == min(figures.values())
 
 
-# A test source that has lost its AC voltage reads only what the loops leak, about 1e-14 S
+# A test source that has lost its AC voltage draws nothing
 @pytest.mark.parametrize("source, stack", [("Vdrain_nvt", "nvt"), ("Vmiddle_psrc_b", "psrc_b")])
 def test_source_without_ac_reads_zero(tmp_path, source, stack):
     deck = re.sub(rf"^({source} .*) ac 1", r"\1", (ROOT / "benches" / "cascode.sp").read_text(), flags=re.M)
@@ -100,10 +100,18 @@ def test_missing_cell_voids_the_run(tmp_path):
 # form's extra with the sign of the stack it sits on
 @pytest.mark.parametrize("stack, extra", [("nsplit", 10.0), ("nstack", -10.0), ("nvt", 0.0)])
 def test_middle_node_capacitance_reads_a_planted_capacitor(tmp_path, stack, extra):
-    deck = (ROOT / "benches" / "cascode.sp").read_text() + f"\nCplant m_{stack} 0 10f\n"
+    deck = (ROOT / "benches" / "cascode.sp").read_text() + f"\nCplant c_{stack} 0 10f\n"
     (tmp_path / "base").mkdir()
     (tmp_path / "planted").mkdir()
     base = simulate(tmp_path / "base", (ROOT / "benches" / "cascode.sp").read_text(), GOOD, r"\w+_ff")
     figures = simulate(tmp_path / "planted", deck, GOOD, r"\w+_ff")
     assert figures[f"cm_{stack}_ff"] - base[f"cm_{stack}_ff"] == pytest.approx(10.0, rel=1e-3)
     assert figures["split_extra_ff"] - base["split_extra_ff"] == pytest.approx(extra, abs=1e-3)
+
+
+# A middle node that no gate can bring to its voltage leaves the gate search unfound, and every stack reads 0
+def test_unfound_gate_search_reads_zero(tmp_path):
+    deck = (ROOT / "benches" / "cascode.sp").read_text().replace(".param vfold=0.135", ".param vfold=1.5")
+    figures = run(tmp_path, {}, deck=deck)
+    assert set(figures) == {f"rout_{s}" for s in STACKS} | {"rout_ratio"}
+    assert all(v == 0 for v in figures.values())
