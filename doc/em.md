@@ -40,9 +40,9 @@ The check fails when the LEF is missing, when a DCCURRENTDENSITY line of it does
 carries a scheduled current without a figure in the LEF. It also fails when a net of the spec has no labelled
 shape on met1, met2 or met3, and when one net carries the currents of two.
 
-## pair_p_ota by hand
+## One strap of pair_p_ota, worked out
 
-We work one strap by hand, the source strap of pair_p_ota on met2. Its net TAIL carries 200 uA. The strap is
+We work out one strap from the LEF's figure and the GDS, the source strap of pair_p_ota on met2. Its net TAIL carries 200 uA. The strap is
 one met2 rectangle in build/gds/pair_p_ota.gds from (-0.040, 1.405) to (13.560, 2.135) um, under the TAIL
 label at (6.760, 1.770) um. We read it with klayout.db.
 
@@ -52,10 +52,10 @@ label at (6.760, 1.770) um. We read it with klayout.db.
 | J of met2 | 2.8 mA/um | the LEF |
 | required width | 0.0714 um | 0.2 mA / 2.8 mA/um |
 | drawn width | 0.730 um | the GDS |
-| margin by hand | 10.22 | 0.730 um / 0.0714 um |
+| margin worked out | 10.22 | 0.730 um / 0.0714 um |
 | margin printed | 10.22 | `met2 10.22 (TAIL)` in the line below |
 
-The hand figure and the printed one agree to the last digit, so a slip of a factor of 2 in the check's units
+The worked-out figure and the printed one agree to the last digit, so a slip of a factor of 2 in the check's units
 or widths would show. At the commit that adds this note, `make check-layout` prints for the cell
 
 ```
