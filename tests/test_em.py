@@ -152,6 +152,17 @@ def test_a_column_between_two_fingers_one_grid_step_narrow_fails(tmp_path):
     assert problems == ["net S on met1, 0.295 um wide at (1.850, 1.650) um, needs 0.3000 um for 840 uA"]
 
 
+def test_a_met1_strap_that_only_touches_the_diffusion_is_no_column(tmp_path):
+    """A met1 shape of S whose edge meets the dummy's diffusion edge, without lying over it, carries all of S."""
+    finger = 0.3 * MET2_J * MA / 2
+    def draw(cell):
+        stack(300)(cell)
+        box(cell, "met1.drawing", 4950, 2000, 5150, 3300)
+        box(cell, "via.drawing", 4975, 2400, 5125, 2550)
+    problems, _ = judge(write(tmp_path, draw), {"S": 4 * finger, "D": 2 * finger})
+    assert any(p.startswith("net S on met1, 0.200 um wide") and "needs 0.6000 um for 1680 uA" in p for p in problems)
+
+
 # MISSING AND GARBLED INPUTS
 
 def test_a_missing_lef_fails(tmp_path):
