@@ -8,15 +8,11 @@ from .. import kit as kitmod
 from .. import magic, place
 from ..checks.centroid import Matched
 from ..checks.rings import Ring
-from .fields import Fields
+from .fields import Fields, swap
 
 PAIR_ROLES = ("s", "gl", "ga", "gb", "ma", "mb", "da", "db", "body")
 STACK_ROLES = ("s", "gl", "gu", "m", "d", "body")
 THICK = ("nfet_03v3_nvt",)
-
-
-def _swap(row: str) -> str:
-    return row.translate(str.maketrans("AB", "BA"))
 
 
 def _alternate(first: str, second: str, count: int) -> tuple:
@@ -51,7 +47,7 @@ class Cascode:
         return PAIR_ROLES if self.stacks == 2 else STACK_ROLES
 
     def row_patterns(self) -> list[str]:
-        return [self.pattern if r % 2 == 0 else _swap(self.pattern) for r in range(self.rows)]
+        return [self.pattern if r % 2 == 0 else swap(self.pattern) for r in range(self.rows)]
 
     @property
     def appearances(self) -> int:

@@ -95,6 +95,11 @@ class Fields:
         return {c: sum(r.count(c) for r in rows) for c in letters}
 
 
+def swap(row: str) -> str:
+    """A row with A and B exchanged, the next row of a matched pair."""
+    return row.translate(str.maketrans("AB", "BA"))
+
+
 def centroids(rows: list) -> dict:
     """Each letter's centroid in unit steps, every unit one step wide and the rows one step apart."""
     pos: dict = {}

@@ -8,13 +8,9 @@ from .. import kit as kitmod
 from .. import magic, place
 from ..checks.centroid import Matched
 from ..checks.rings import Ring
-from .fields import Fields, centroids, describe
+from .fields import Fields, centroids, describe, swap
 
 ROLES = ("da", "db", "ga", "gb", "s", "body")
-
-
-def _swap(row: str) -> str:
-    return row.translate(str.maketrans("AB", "BA"))
 
 
 @dataclass(frozen=True)
@@ -35,7 +31,7 @@ class Pair:
     # VALIDATION
 
     def row_patterns(self) -> list[str]:
-        return [self.pattern if r % 2 == 0 else _swap(self.pattern) for r in range(self.rows)]
+        return [self.pattern if r % 2 == 0 else swap(self.pattern) for r in range(self.rows)]
 
     @property
     def appearances(self) -> int:
