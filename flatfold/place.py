@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -66,7 +66,6 @@ class Plan:
     gates: dict                      # side "t"/"b" -> (role strapped on li1, role raised to a met2 strap)
     slots: dict                      # "left"/"right" -> trunk roles from the row end inwards
     feeds: str = "pairs"             # source feeds: "pairs" of unlike units, or every column "shared" by two units
-    nets: dict = field(default_factory=dict)   # role -> net name
 
 
 def variants(device: str, w: float, l: float, fingers) -> list[magic.Device]:
@@ -125,7 +124,7 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
             if 0 < b.bottom - a.top < R["met3.space"] and a.left < b.right and b.left < a.right:
                 p.box("met3.drawing", db.Box(max(a.left, b.left), a.top, min(a.right, b.right), b.bottom))
         first = boxes[0]
-        p.label("met3", plan.nets[role], db.Box(x - TRUNK_W // 2, first.bottom, x + TRUNK_W // 2, first.top))
+        p.label("met3", group.nets[role], db.Box(x - TRUNK_W // 2, first.bottom, x + TRUNK_W // 2, first.top))
 
     # implants across the gaps between devices and rows
     for name in FILLED:
@@ -148,7 +147,7 @@ def draw(group, gds_of: dict, out_gds: Path) -> None:
         if not contacts.is_empty():
             inner += contacts.bbox().enlarged(POLY_CONTACT_GAP, POLY_CONTACT_GAP)
     inner = db.Box(inner.left // 5 * 5, inner.bottom // 5 * 5, -(-inner.right // 5) * 5, -(-inner.top // 5) * 5)
-    bound = ring(p, inner, group.ring, plan.nets["body"], BOUNDARY_MARGIN)
+    bound = ring(p, inner, group.ring, group.nets["body"], BOUNDARY_MARGIN)
     if group.ring == "ntap":
         p.box("nwell.drawing", bound)
     p.box("prBoundary.boundary", bound)

@@ -96,6 +96,15 @@ def test_worst_pair_of_three_groups(tmp_path, shift, worst):
     assert worst in p
 
 
+# A second set on one centroid, as a cascode's upper devices are, is judged apart from the first
+@pytest.mark.parametrize("shift, failing", [({}, False), ({"C": 5}, True), ({"A": 5}, False)])
+def test_a_stacked_set_is_judged_on_its_own_centroid(tmp_path, shift, failing):
+    m = Matched(("DA",), "S", 1, stacked=((("S", "DB"), ("S", "DC")),))
+    problems = judge(write(tmp_path, ["dABCCBAd"], shift), m)
+    assert problems == (["the centroids of DB and DC are 0.0050 um apart in x and 0.0000 um in y, "
+                         "off the 0.005 um grid"] if failing else [])
+
+
 @pytest.mark.parametrize("row, end", [("dABBAdd", "left"), ("ddABBAd", "right")])
 def test_one_dummy_where_the_spec_says_two_fails(tmp_path, row, end):
     (p,) = judge(write(tmp_path, [row]), Matched(("DA", "DB"), "S", 2))

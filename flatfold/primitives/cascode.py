@@ -232,9 +232,9 @@ class Cascode:
             return place.Plan(rows=rows, straps=("da", "ma", "s", "mb", "db"), beside=(),
                               gates={"t": ("ga", "gl"), "b": ("gb", "gl")},
                               slots={"left": ("ga", "gl", "ma", "da"), "right": ("gb", "mb", "db")},
-                              feeds="shared", nets=dict(self.nets))
+                              feeds="shared")
         return place.Plan(rows=rows, straps=("m", "s", "d"), beside=(), gates={"t": ("gu", None), "b": ("gl", None)},
-                          slots={"left": ("gu", "m"), "right": ("gl", "d")}, feeds="shared", nets=dict(self.nets))
+                          slots={"left": ("gu", "m"), "right": ("gl", "d")}, feeds="shared")
 
     def draw(self, gds_of: dict, out_gds: Path) -> None:
         place.draw(self, gds_of, out_gds)

@@ -144,7 +144,7 @@ class Mirror:
         return place.Plan(rows=rows, straps=tuple(straps), beside=("in", outputs[0]) if len(outputs) == 1 else (),
                           gates={"t": ("in", None), "b": (None, "in")},
                           slots={"left": ("in",) + tuple(outputs[1::2]), "right": tuple(outputs[0::2])},
-                          feeds="shared", nets=dict(self.nets))
+                          feeds="shared")
 
     def draw(self, gds_of: dict, out_gds: Path) -> None:
         place.draw(self, gds_of, out_gds)

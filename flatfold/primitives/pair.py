@@ -125,7 +125,7 @@ class Pair:
             rows.append(units + [right])
         return place.Plan(rows=rows, straps=("da", "s", "db"), beside=("da", "db"),
                           gates={"t": ("ga", "gb"), "b": ("gb", "ga")},
-                          slots={"left": ("ga", "da"), "right": ("gb", "db")}, feeds="pairs", nets=dict(self.nets))
+                          slots={"left": ("ga", "da"), "right": ("gb", "db")}, feeds="pairs")
 
     # LAYOUT
 
