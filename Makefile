@@ -1,6 +1,7 @@
 # flat-fold: every view of every cell (make), tests and sign-off (make test).
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+XSCHEM  ?= xschem
 export FLATFOLD_JOBS ?= 2
 export PDK_ROOT ?= /opt/pdk
 
@@ -10,12 +11,15 @@ LIB   := $(wildcard flatfold/*.py flatfold/primitives/*.py)
 STAMP := build/.installed
 GDS   := $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/gds/%_abut.gds)
 NET   := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%_abut.spice)
+BLOCKS     := $(foreach block,$(notdir $(wildcard cells/*)),$(if $(wildcard cells/$(block)/$(block).sch),$(block)))
+BLOCK_NET  := $(BLOCKS:%=build/netlist/%.spice)
+SCHEMATICS := $(wildcard cells/*/*.sch cells/*/*.sym)
 
 .PHONY: all gds netlist extract area analysis check-layout lef sym va datasheet signoff test clean
 all: gds netlist extract
 
 gds: $(GDS)
-netlist: $(NET)
+netlist: $(NET) $(BLOCK_NET)
 
 # Python packages
 $(STAMP): pyproject.toml
@@ -26,6 +30,15 @@ $(STAMP): pyproject.toml
 # One spec file makes the primitive and its abutment composite, GDS and netlist together.
 build/gds/%.gds build/netlist/%.spice build/gds/%_abut.gds build/netlist/%_abut.spice &: tests/cases/good/%.py $(LIB) | $(STAMP)
 	$(PYTHON) -m flatfold build $< --out build
+
+# Block netlists from xschem (build/netlist/BLOCK.spice from cells/BLOCK/BLOCK.sch and .sym). xschem can exit 0
+# after skipping a line it cannot read, so the netlist is kept only when xschem, its load check and the
+# .subckt line all pass. Without -r xschem closes stdout and stderr when they are not a terminal.
+.SECONDEXPANSION:
+$(BLOCK_NET): build/netlist/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym $(SCHEMATICS) xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -n -s -q -x -r --rcfile xschemrc -o $(@D) -N $(@F).tmp --command check_records $< \
+	  && grep -q '^\.subckt $* ' $@.tmp && mv $@.tmp $@ || { rm -f $@.tmp $@; exit 1; }
 
 # Extracted netlists, as signoff's checks simulate them (build/extracted/CELL.spice).
 extract: gds netlist
