@@ -65,6 +65,11 @@ foreach dev iref gn_p gn_n gn_b an_ref cm_nd
   let m = (abs(@m.xdut.xm_{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm_{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]) - 0.05) * 1e3
   echo diode $dev $&m mV
 end
+* gate capacitors, source and drain on one net
+foreach dev cm_comp
+  let m = abs(@m.xdut.xm_{$dev}.msky130_fd_pr__pfet_01v8_lvt[vgs]) * 1e3
+  echo capacitor $dev at $&m mV
+end
 echo least margin: $margin_device
 
 * INPUT WINDOW

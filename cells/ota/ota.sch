@@ -700,7 +700,7 @@ C {devices/lab_pin.sym} 3880 0 0 0 {name=l170 lab=VGP_B}
 C {devices/lab_pin.sym} 3920 -30 0 1 {name=l171 lab=REF_AP}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l172 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=M_cm_nd
-L=4
+L=0.5
 W=4.99
 nf=1
 mult=8
@@ -716,7 +716,7 @@ C {devices/lab_pin.sym} 3580 200 0 0 {name=l174 lab=BCM}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 200 0 0 {name=M_cm_q
-L=4
+L=0.5
 W=4.99
 nf=1
 mult=5
@@ -735,7 +735,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 400 0 0 {name=M_cm_pull
 L=4
 W=4.99
 nf=1
-mult=1
+mult=4
 ad=0.72355 as=0.72355
 pd=5.28 ps=5.28
 nrd=0 nrs=0
@@ -751,7 +751,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 400 0 0 {name=M_cm_pd
 L=0.5
 W=4.96
 nf=1
-mult=1
+mult=4
 ad=0.7192 as=0.7192
 pd=5.25 ps=5.25
 nrd=0 nrs=0
@@ -763,6 +763,22 @@ C {devices/lab_pin.sym} 3920 430 0 1 {name=l185 lab=VBIAS_CM}
 C {devices/lab_pin.sym} 3880 400 0 0 {name=l186 lab=VBIAS_CM}
 C {devices/lab_pin.sym} 3920 370 0 1 {name=l187 lab=VDD}
 C {devices/lab_pin.sym} 3920 400 0 1 {name=l188 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 600 0 0 {name=M_cm_comp
+L=4
+W=4.96
+nf=1
+mult=12
+ad=0.7192 as=0.7192
+pd=5.25 ps=5.25
+nrd=0 nrs=0
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3620 630 0 1 {name=l189 lab=VDD}
+C {devices/lab_pin.sym} 3580 600 0 0 {name=l190 lab=XCM}
+C {devices/lab_pin.sym} 3620 570 0 1 {name=l191 lab=VDD}
+C {devices/lab_pin.sym} 3620 600 0 1 {name=l192 lab=VDD}
 C {devices/iopin.sym} -400 0 0 1 {name=p1 lab=VDD}
 C {devices/iopin.sym} -400 40 0 1 {name=p2 lab=VSS}
 C {devices/ipin.sym} -400 80 0 0 {name=p3 lab=INP}

@@ -51,6 +51,7 @@ class Device:
     finger: float = 0.0   # um per finger, set by fingered()
     fingers: int = 0
     copies: str = ""      # the device that a replica or reference copies
+    block: str = "core"   # core, bias, gates (the cascode gates' bias until the boosters), Ap or An
 
     @property
     def w(self) -> float:
@@ -83,7 +84,7 @@ def replica(name: str, role: str, of: Device, fingers: int, count: int = 1) -> D
         raise AnalysisError(f"{name}: {fingers!r} fingers, not a whole number of at least 1")
     per_finger = of.current / of.fingers
     return Device(name, role, of.device, of.l, per_finger * fingers, of.current / of.w, count=count,
-                  finger=of.finger, fingers=fingers, copies=of.name)
+                  finger=of.finger, fingers=fingers, copies=of.name, block="bias")
 
 
 def finger_mismatches(devices: list) -> list:
@@ -843,15 +844,15 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     ap, an = bst["boosters"]["Ap"], bst["boosters"]["An"]
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
     rows = [fingered(d) for d in (
-        Device("M_ap_in", "Ap input pair", n, 0.5, ap.first / 2, AP_IN_J, count=4),
-        Device("M_ap_tail", "Ap input pair tail", n, 0.5, ap.first, BOOSTER_J),
-        Device("M_ap_load", "Ap first-stage load", p, 0.5, ap.first / 2, BOOSTER_J, count=4),
-        Device("M_ap_out", "Ap output stage", n, 0.5, ap.output * drive.scale, BOOSTER_J),
-        Device("M_ap_out_load", "Ap output load", p, 0.5, ap.output * drive.scale, load_j),
-        Device("M_an_cg", "An common-gate input", n, 0.5, an.first, AN_CG_J),
-        Device("M_an_cg_load", "An common-gate load", p, 0.5, an.first, AN_LOAD_J),
-        Device("M_an_out", "An output stage", n, 0.5, an.output * drive.scale, BOOSTER_J),
-        Device("M_an_out_load", "An output load", p, 0.5, an.output * drive.scale, load_j))]
+        Device("M_ap_in", "Ap input pair", n, 0.5, ap.first / 2, AP_IN_J, count=4, block="Ap"),
+        Device("M_ap_tail", "Ap input pair tail", n, 0.5, ap.first, BOOSTER_J, block="Ap"),
+        Device("M_ap_load", "Ap first-stage load", p, 0.5, ap.first / 2, BOOSTER_J, count=4, block="Ap"),
+        Device("M_ap_out", "Ap output stage", n, 0.5, ap.output * drive.scale, BOOSTER_J, block="Ap"),
+        Device("M_ap_out_load", "Ap output load", p, 0.5, ap.output * drive.scale, load_j, block="Ap"),
+        Device("M_an_cg", "An common-gate input", n, 0.5, an.first, AN_CG_J, block="An"),
+        Device("M_an_cg_load", "An common-gate load", p, 0.5, an.first, AN_LOAD_J, block="An"),
+        Device("M_an_out", "An output stage", n, 0.5, an.output * drive.scale, BOOSTER_J, block="An"),
+        Device("M_an_out_load", "An output load", p, 0.5, an.output * drive.scale, load_j, block="An"))]
     by = {**devs, **{d.name: d for d in rows}}
 
     # one tail finger, and the pair part in the whole number of its fingers nearest that current
@@ -870,11 +871,11 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
                                  _whole(cm.current / (casc.current / casc.fingers))), current=cm.current)]
 
     cg = by["M_an_cg"]
-    an_ref = replica("M_an_ref", "An reference, common-gate replica", cg, an_reference_fingers(cg.fingers))
-    rows += [an_ref, replace(replica("M_an_ref_sink", "An reference, sink replica", sink,
-                                     _whole(an_ref.current / (sink.current / sink.fingers))), current=an_ref.current)]
+    # An's reference stands on the sink reference, whose drain sits at the folding node's voltage, so the sink
+    # reference carries its current beside the cascode replica's.
+    rows.append(replica("M_an_ref", "An reference, common-gate replica", cg, an_reference_fingers(cg.fingers)))
     load = by["M_an_cg_load"]
-    rows.append(replica("M_an_load_ref", "An common-gate load replica", load, 1))
+    rows.append(replace(replica("M_an_load_ref", "An common-gate load replica", load, 1), block="An"))
     if drive.clamp is not None:
         rows.append(replica("M_clamp", "An clamp level, cascode replica", devs["M_casc_n"], 1))
     return rows
@@ -887,3 +888,66 @@ BRANCHES = ("M_tail_ref", "M_sink_ref", "M_cm_src", "M_an_ref", "M_an_load_ref",
 def bias_branches(rows: list) -> list:
     """(role, A) of each replica-biased bias branch, one for each device that heads one."""
     return [(d.role, d.current * d.count) for d in rows if d.name in BRANCHES]
+
+
+# BIAS NETWORK
+
+MIRROR_L = 4.0            # um, long enough that the IREF mirrors hold a few percent over their drain voltages
+MIRROR_FINGER = {"nfet_01v8_lvt": 4.99, "pfet_01v8_lvt": 4.96}
+IREF_FINGERS = 8          # fingers of the IREF input diode, so one mirror finger carries IREF / 8
+FOLLOWER_FINGERS = 48     # tail fingers of VINCM's follower, at about 1% of the tail's density
+GENERATOR = {"nfet_01v8_lvt": (1.0, 0.5, 4), "pfet_01v8_lvt": (1.0, 0.35, 2)}   # um, um, mirror fingers
+
+
+def bias_network(s: Sizing) -> list:
+    """The devices of the schematic's bias that are not replicas of the table above: the IREF mirrors, the
+    tail replica's loop, VINCM's level shift, the VBIAS_CM replica's loop and, until the boosters exist, the
+    diode generators of the cascode gates (block gates). Mirror outputs are whole fingers at IREF / 8."""
+    unit = IREF / IREF_FINGERS
+    devs = s.devices
+    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+
+    def mirror(name, role, device, fingers, count=1, block="bias"):
+        return Device(name, role, device, MIRROR_L, fingers * unit, unit / MIRROR_FINGER[device], count=count,
+                      finger=MIRROR_FINGER[device], fingers=fingers, block=block)
+
+    def generator(name, role, device, count=3):
+        w, l, fingers = GENERATOR[device]
+        return Device(name, role, device, l, fingers * unit, fingers * unit / w, count=count, finger=w,
+                      fingers=1, block="gates")
+
+    tail, pair, sink, casc_n = devs["M_tail"], devs["M_in"], devs["M_sink"], devs["M_casc_n"]
+    sink_unit = sink.current / sink.fingers
+    tail_sink = replica("M_tr_sink", "tail replica's sink, at the folding node", sink,
+                        _whole((tail.current / tail.fingers + unit) / sink_unit))
+    rows = [
+        mirror("M_iref", "IREF input diode", n, IREF_FINGERS),
+        mirror("M_feed", "feed of the PMOS master", n, IREF_FINGERS),
+        mirror("M_pref", "PMOS master diode", p, IREF_FINGERS),
+        mirror("M_p_sink_ref", "sink reference's current", p, 2),
+        mirror("M_p_an_ref", "An reference's current", p, 2),
+        mirror("M_p_tail_cg", "tail loop's load", p, 1),
+        mirror("M_p_cm_ref", "VBIAS_CM loop's reference current", p, 4),
+        mirror("M_p_incm", "VINCM level shift's current", p, 3),
+        mirror("M_n_incm", "VINCM diode's current", n, 2),
+        replica("M_sr_casc", "sink reference's cascode replica", casc_n, 1),
+        tail_sink,
+        Device("M_tr_cg", "tail loop's common-gate device", n, casc_n.l, unit, unit / FINGER_MIN, count=1,
+               finger=FINGER_MIN, fingers=1, block="bias"),
+        Device("M_incm_f", "VINCM level shift, follower", p, tail.l, unit, unit / (FOLLOWER_FINGERS * tail.finger),
+               count=1, finger=tail.finger, fingers=FOLLOWER_FINGERS, block="bias"),
+        replace(replica("M_incm_d", "VINCM diode, pair replica", pair, 1), current=2 * unit),
+        # The loop holds the replica at the reference current times 8 / 5, what the sources carry without An
+        replace(replica("M_cm_nd", "VBIAS_CM loop's sensing diode", sink, 8), current=4 * unit * 8 / 5,
+                copies=""),
+        replace(replica("M_cm_q", "VBIAS_CM loop's mirror", sink, 5), current=4 * unit, copies=""),
+        mirror("M_cm_pull", "VBIAS_CM pull-down", n, 4),
+        replace(replica("M_cm_pd", "VBIAS_CM diode", devs["M_src"], 4), current=4 * unit),
+        # A gate capacitor on the loop's one high-impedance node sets its dominant pole near 6 MHz
+        replace(mirror("M_cm_comp", "VBIAS_CM loop's compensation, gate capacitor", p, 12), current=0.0),
+        mirror("M_p_gn", "NMOS cascode gate generator's current", p, GENERATOR[n][2], count=3, block="gates"),
+        mirror("M_n_gp", "PMOS cascode gate generator's current", n, GENERATOR[p][2], count=3, block="gates"),
+        generator("M_gn", "NMOS cascode gate generator", n),
+        generator("M_gp", "PMOS cascode gate generator", p),
+    ]
+    return rows

@@ -72,7 +72,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     s = design.size(curves, avt)
     devs = s.devices
     bst = s.boosters
-    support = design.support(s, bst)
+    support = [*design.support(s, bst), *design.bias_network(s)]
     found = design.finger_mismatches([*devs.values(), *support])
     if found:
         raise equations.AnalysisError("replicas off their devices' fingers: " + "; ".join(found))
@@ -289,8 +289,9 @@ def render(r: dict, run: str) -> str:
     rows = []
     for d in [*devs.values(), *sup]:
         rows.append((d.name, d.role, d.device, f"{d.w:.2f}", f"{d.l:g}", f"{d.fingers} x {d.finger:g}",
-                     f"{d.current * 1e6:.2f}", d.count, d.copies))
-    L += _table(["device", "role", "type", "W (um)", "L (um)", "fingers x W", "I (uA)", "count", "copies"], rows)
+                     f"{d.current * 1e6:.2f}", d.count, d.copies, d.block))
+    L += _table(["device", "role", "type", "W (um)", "L (um)", "fingers x W", "I (uA)", "count", "copies", "block"],
+                rows)
     L += [f"Ip = {s.ip * 1e6:.1f} uA a side, Ib = {s.ib * 1e6:.1f} uA, An's common-gate current "
           f"{s.i_an * 1e6:.2f} uA into each folding node, and Cs = {s.cs * 1e12:.2f} pF a side. Each sink carries "
           f"Ip + Ib + I_an = {devs['M_sink'].current * 1e6:.2f} uA, and the folding node leaves the NMOS cascode "
@@ -641,7 +642,7 @@ def sizing_json(r: dict, run: str) -> dict:
         "ip": s.ip, "ib": s.ib, "i_an": s.i_an, "cs": s.cs, "load": design.LOAD + design.CC + design.CR,
         "devices": [{"name": d.name, "role": d.role, "device": d.device, "l": d.l, "finger": d.finger,
                      "fingers": d.fingers, "w": round(d.w, 4), "current": d.current, "count": d.count,
-                     "copies": d.copies} for d in [*s.devices.values(), *r["support"]]],
+                     "copies": d.copies, "block": d.block} for d in [*s.devices.values(), *r["support"]]],
         "check_point": {"section": p[0], "temp": p[1], "v_incm": r["v_incm"][p],
                         "vgs": {n: d.op(r["curves"], p).vgs for n, d in s.devices.items()},
                         "ugf_open": x["ugf_open"], "fold": x["fold"], "pm": x["pm_open"]}}
