@@ -81,11 +81,11 @@ let vincm_margin_mv = min(top_mv, bottom_mv)
 echo window: $&top_mv mV to the top, $&bottom_mv mV to the bottom
 
 * REPLICA RATIOS
-* Each device's current over its replica's, scaled by their finger counts
-let tail_ratio = @m.xdut.xm_tail.msky130_fd_pr__pfet_01v8_lvt[id] / (16 * @m.xdut.xm_tail_ref.msky130_fd_pr__pfet_01v8_lvt[id])
-let sink_ratio = @m.xdut.xm_sink_p.msky130_fd_pr__nfet_01v8_lvt[id] / (47 * @m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[id])
-let tail_sink_ratio = @m.xdut.xm_tr_sink.msky130_fd_pr__nfet_01v8_lvt[id] / (3 * @m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[id])
-let source_ratio = @m.xdut.xm_src_p.msky130_fd_pr__pfet_01v8_lvt[id] / (15.6 * @m.xdut.xm_cm_src.msky130_fd_pr__pfet_01v8_lvt[id])
+* Each device's current a finger over its replica's, each instance's m being its finger count
+let tail_ratio = (@m.xdut.xm_tail.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xm_tail.msky130_fd_pr__pfet_01v8_lvt[m]) / (@m.xdut.xm_tail_ref.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xm_tail_ref.msky130_fd_pr__pfet_01v8_lvt[m])
+let sink_ratio = (@m.xdut.xm_sink_p.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xm_sink_p.msky130_fd_pr__nfet_01v8_lvt[m]) / (@m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[m])
+let tail_sink_ratio = (@m.xdut.xm_tr_sink.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xm_tr_sink.msky130_fd_pr__nfet_01v8_lvt[m]) / (@m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[id] / @m.xdut.xm_sink_ref.msky130_fd_pr__nfet_01v8_lvt[m])
+let source_ratio = (@m.xdut.xm_src_p.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xm_src_p.msky130_fd_pr__pfet_01v8_lvt[m]) / (@m.xdut.xm_cm_src.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.xm_cm_src.msky130_fd_pr__pfet_01v8_lvt[m])
 
 * INNER NODES AND REFERENCES
 * Bands of the headroom table at this point: the folding node between the sink's Vdsat + 50 mV and the low

@@ -7,11 +7,11 @@ E {}
 T {CORE} -40 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M_tail
 L=0.5
-W=4.59
+W=4.45
 nf=1
-mult=16
-ad=0.66555 as=0.66555
-pd=4.88 ps=4.88
+mult=18
+ad=0.64525 as=0.64525
+pd=4.74 ps=4.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M_in_p
 L=0.35
-W=4.79
+W=4.8
 nf=1
-mult=46
-ad=0.69455 as=0.69455
-pd=5.08 ps=5.08
+mult=50
+ad=0.696 as=0.696
+pd=5.09 ps=5.09
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M_in_n
 L=0.35
-W=4.79
+W=4.8
 nf=1
-mult=46
-ad=0.69455 as=0.69455
-pd=5.08 ps=5.08
+mult=50
+ad=0.696 as=0.696
+pd=5.09 ps=5.09
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -55,11 +55,11 @@ C {devices/lab_pin.sym} 20 170 0 1 {name=l11 lab=TAIL}
 C {devices/lab_pin.sym} 20 200 0 1 {name=l12 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M_src_p
 L=0.5
-W=4.96
+W=4.97
 nf=1
-mult=156
-ad=0.7192 as=0.7192
-pd=5.25 ps=5.25
+mult=170
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -71,11 +71,11 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l16 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M_src_n
 L=0.5
-W=4.96
+W=4.97
 nf=1
-mult=156
-ad=0.7192 as=0.7192
-pd=5.25 ps=5.25
+mult=170
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -87,11 +87,11 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M_casc_p_p
 L=0.35
-W=4.92
+W=4.95
 nf=1
-mult=118
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=128
+ad=0.71775 as=0.71775
+pd=5.24 ps=5.24
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -103,11 +103,11 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l23 lab=SRCP}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M_casc_p_n
 L=0.35
-W=4.92
+W=4.95
 nf=1
-mult=118
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=128
+ad=0.71775 as=0.71775
+pd=5.24 ps=5.24
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -119,11 +119,11 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l27 lab=SRCN}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M_casc_n_p
 L=0.35
-W=4.84
+W=4.87
 nf=1
-mult=48
-ad=0.7018 as=0.7018
-pd=5.13 ps=5.13
+mult=52
+ad=0.70615 as=0.70615
+pd=5.16 ps=5.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -135,11 +135,11 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l31 lab=FOLDP}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M_casc_n_n
 L=0.35
-W=4.84
+W=4.87
 nf=1
-mult=48
-ad=0.7018 as=0.7018
-pd=5.13 ps=5.13
+mult=52
+ad=0.70615 as=0.70615
+pd=5.16 ps=5.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -151,11 +151,11 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l35 lab=FOLDN}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=M_sink_p
 L=0.5
-W=4.99
+W=4.92
 nf=1
-mult=94
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+mult=104
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -167,11 +167,11 @@ C {devices/lab_pin.sym} 320 830 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M_sink_n
 L=0.5
-W=4.99
+W=4.92
 nf=1
-mult=94
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+mult=104
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -522,11 +522,11 @@ C {devices/lab_pin.sym} 1520 1000 0 1 {name=l128 lab=VDD}
 T {SINK REFERENCE AND AN REFERENCE} 1760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M_sr_casc
 L=0.35
-W=4.84
+W=4.87
 nf=1
 mult=1
-ad=0.7018 as=0.7018
-pd=5.13 ps=5.13
+ad=0.70615 as=0.70615
+pd=5.16 ps=5.16
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -538,11 +538,11 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l131 lab=FREF}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M_sink_ref
 L=0.5
-W=4.99
+W=4.92
 nf=1
 mult=2
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -554,11 +554,11 @@ C {devices/lab_pin.sym} 2120 30 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M_an_ref
 L=0.5
-W=4.25
+W=4.65
 nf=1
 mult=1
-ad=0.61625 as=0.61625
-pd=4.54 ps=4.54
+ad=0.67425 as=0.67425
+pd=4.94 ps=4.94
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -571,11 +571,11 @@ C {devices/lab_pin.sym} 1820 200 0 1 {name=l140 lab=VSS}
 T {TAIL REPLICA} 2360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M_tail_ref
 L=0.5
-W=4.59
+W=4.45
 nf=1
 mult=1
-ad=0.66555 as=0.66555
-pd=4.88 ps=4.88
+ad=0.64525 as=0.64525
+pd=4.74 ps=4.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -587,11 +587,11 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l144 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=M_in_ref
 L=0.35
-W=4.79
+W=4.8
 nf=1
 mult=6
-ad=0.69455 as=0.69455
-pd=5.08 ps=5.08
+ad=0.696 as=0.696
+pd=5.09 ps=5.09
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -603,11 +603,11 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l147 lab=TREF}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l148 lab=TREF}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M_tr_sink
 L=0.5
-W=4.99
+W=4.92
 nf=1
 mult=6
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -636,11 +636,11 @@ C {devices/lab_pin.sym} 2720 200 0 1 {name=l156 lab=VSS}
 T {VINCM} 2960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M_incm_f
 L=0.5
-W=4.59
+W=4.45
 nf=1
 mult=48
-ad=0.66555 as=0.66555
-pd=4.88 ps=4.88
+ad=0.64525 as=0.64525
+pd=4.74 ps=4.74
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -652,11 +652,11 @@ C {devices/lab_pin.sym} 3020 -30 0 1 {name=l159 lab=TV}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l160 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M_incm_d
 L=0.35
-W=4.79
+W=4.8
 nf=1
 mult=1
-ad=0.69455 as=0.69455
-pd=5.08 ps=5.08
+ad=0.696 as=0.696
+pd=5.09 ps=5.09
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -669,11 +669,11 @@ C {devices/lab_pin.sym} 3320 0 0 1 {name=l164 lab=TV}
 T {VBIAS_CM REPLICA AND AP REFERENCE} 3560 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3600 0 0 0 {name=M_cm_src
 L=0.5
-W=4.96
+W=4.97
 nf=1
 mult=10
-ad=0.7192 as=0.7192
-pd=5.25 ps=5.25
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -685,11 +685,11 @@ C {devices/lab_pin.sym} 3620 -30 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l168 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 0 0 0 {name=M_cm_casc
 L=0.35
-W=4.92
+W=4.95
 nf=1
 mult=8
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+ad=0.71775 as=0.71775
+pd=5.24 ps=5.24
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -701,11 +701,11 @@ C {devices/lab_pin.sym} 3920 -30 0 1 {name=l171 lab=REF_AP}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l172 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=M_cm_nd
 L=0.5
-W=4.99
+W=4.92
 nf=1
 mult=8
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -717,11 +717,11 @@ C {devices/lab_pin.sym} 3620 230 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 200 0 0 {name=M_cm_q
 L=0.5
-W=4.99
+W=4.92
 nf=1
 mult=5
-ad=0.72355 as=0.72355
-pd=5.28 ps=5.28
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -749,11 +749,11 @@ C {devices/lab_pin.sym} 3620 430 0 1 {name=l183 lab=VSS}
 C {devices/lab_pin.sym} 3620 400 0 1 {name=l184 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 400 0 0 {name=M_cm_pd
 L=0.5
-W=4.96
+W=4.97
 nf=1
 mult=4
-ad=0.7192 as=0.7192
-pd=5.25 ps=5.25
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt

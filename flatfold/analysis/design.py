@@ -227,10 +227,20 @@ def capacitances(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
     return {"beta": beta, "c_out": c_out, "c_fold": c_fold, "c_source": c_source, "c_in": cin}
 
 
+def division(curves: dict, devs: dict, point: tuple, boost: float = 0.0) -> float:
+    """The share of the pair's signal current that the NMOS cascode passes to the output; the rest flows into
+    the output conductance of the sink and of the pair at the folding node. An, at a gain of `boost` at the
+    frequency in question, multiplies the cascode's transconductance by 1 + boost."""
+    op = {n: devs[n].op(curves, point) for n in ("M_in", "M_casc_n", "M_sink")}
+    gm = op["M_casc_n"].gm_id * devs["M_casc_n"].current * (1 + boost)
+    gds = sum(op[n].gm_id * devs[n].current / op[n].gm_gds for n in ("M_in", "M_sink"))
+    return gm / (gm + gds)
+
+
 def settle_at(curves: dict, devs: dict, point: tuple, cs: float):
     c = capacitances(curves, devs, point, cs)
     op = devs["M_in"].op(curves, point)
-    gm = op.gm_id * devs["M_in"].current
+    gm = op.gm_id * devs["M_in"].current * division(curves, devs, point, WINDOW_LOW)
     return settling(gm / (2 * math.pi * c["c_out"]), c["beta"], op.gm_id, STEP, TOLERANCE), c
 
 
@@ -418,7 +428,11 @@ def poles(curves: dict, devs: dict, point: tuple, cs: float) -> dict:
     gm = {n: devs[n].op(curves, point).gm_id * devs[n].current for n in devs if n != "M_tail"}
     open_load = c["c_out"] - cs * c["c_in"] / (cs + c["c_in"])
     two_pi = 2 * math.pi
-    f = {"ugf": gm["M_in"] / (two_pi * c["c_out"]), "ugf_open": gm["M_in"] / (two_pi * open_load),
+    # At the hold loop's crossover An's gain is WINDOW_LOW at least; the open-loop figure is the unboosted
+    # core's, as the ac bench measures it before the boosters exist.
+    share, bare = division(curves, devs, point, WINDOW_LOW), division(curves, devs, point)
+    f = {"ugf": gm["M_in"] * share / (two_pi * c["c_out"]), "ugf_open": gm["M_in"] * bare / (two_pi * open_load),
+         "division": share, "division_bare": bare,
          "fold": gm["M_casc_n"] / (two_pi * c["c_fold"]), "source": gm["M_casc_p"] / (two_pi * c["c_source"])}
     # The sources' gates sit on CMC, so the node under each PMOS cascode carries no differential signal.
     f["pm_open"] = phase_margin(f["ugf_open"], (f["fold"],))
@@ -434,16 +448,19 @@ def phase_margin(ugf: float, nondominant: tuple) -> float:
     return 90 - sum(math.degrees(math.atan(ugf / p)) for p in nondominant)
 
 
-def gain(curves: dict, devs: dict, point: tuple, mode: str = "vds150") -> dict:
-    """Unboosted gain of the half circuit with every stack device at |Vds| of the mode."""
-    op = {n: devs[n].op(curves, point, mode if n != "M_in" else "vds300") for n in devs if n != "M_tail"}
+def gain(curves: dict, devs: dict, point: tuple, mode: str = "vds150", cascodes: str | None = None) -> dict:
+    """Unboosted gain of the half circuit with every stack device at |Vds| of the mode, or the cascodes at
+    that of `cascodes` (at the DC point the outputs sit at VCM and the cascodes see about 0.45 V)."""
+    modes = {n: "vds300" if n == "M_in" else (cascodes or mode) if n.startswith("M_casc") else mode for n in devs}
+    op = {n: devs[n].op(curves, point, modes[n]) for n in devs if n != "M_tail"}
     gm = {n: o.gm_id * devs[n].current for n, o in op.items()}
     ro = {n: op[n].gm_gds / gm[n] for n in op}
 
     def parallel(a, b):
         return a * b / (a + b)
-    down = gm["M_casc_n"] * ro["M_casc_n"] * parallel(ro["M_sink"], ro["M_in"])
-    up = gm["M_casc_p"] * ro["M_casc_p"] * ro["M_src"]
+    # A cascode's source moves against its body, so its body transconductance adds to its gm.
+    down = gm["M_casc_n"] * (1 + op["M_casc_n"].gmb_gm) * ro["M_casc_n"] * parallel(ro["M_sink"], ro["M_in"])
+    up = gm["M_casc_p"] * (1 + op["M_casc_p"].gmb_gm) * ro["M_casc_p"] * ro["M_src"]
     return {"a0": gm["M_in"] * parallel(up, down), "gm": gm["M_in"], "up": up, "down": down}
 
 
@@ -715,8 +732,6 @@ def outside(rows: dict) -> list:
 
 # CURRENT
 
-REFERENCE_BRANCH = 5e-6   # A, each plain-mirrored branch that makes an inner-node target
-TARGETS = 2               # the 0.970 V and 0.125 V targets
 
 
 def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | None = None) -> dict:
@@ -737,8 +752,7 @@ def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | No
     if "An" in drive.both_ways:
         rows.append(("An", "level shifters of the pull-up, two", 2 * boosters["An"].output * drive.scale, True))
     rows += [("bias", role, i, False) for role, i in bias]
-    rows += [("bias", "inner-node targets", TARGETS * REFERENCE_BRANCH, True),
-             ("IREF", "reference input", IREF, False)]
+    rows.append(("IREF", "reference input", IREF, False))
     return {"rows": rows, "drift": drift, **tally(rows, drift)}
 
 
@@ -882,11 +896,14 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
 
 
 SINK_REFERENCE = 5e-6     # A, about what the sink reference carries
-BRANCHES = ("M_tail_ref", "M_sink_ref", "M_cm_src", "M_an_ref", "M_an_load_ref", "M_clamp")
+# The devices that take a bias branch's current from VDD. The sink reference and An's reference are fed by
+# PMOS mirror outputs, which stand for them here.
+BRANCHES = ("M_tail_ref", "M_cm_src", "M_an_load_ref", "M_clamp", "M_pref", "M_p_sink_ref", "M_p_an_ref",
+            "M_p_tail_cg", "M_p_cm_ref", "M_p_incm", "M_cm_pd")
 
 
 def bias_branches(rows: list) -> list:
-    """(role, A) of each replica-biased bias branch, one for each device that heads one."""
+    """(role, A) of each bias branch that VDD feeds, one for each device that heads one."""
     return [(d.role, d.current * d.count) for d in rows if d.name in BRANCHES]
 
 

@@ -15,12 +15,12 @@ from .sections import SECTIONS
 TEMPS = (-40.0, 27.0, 125.0)
 LENGTHS = {"nfet_01v8_lvt": (0.35, 0.5), "pfet_01v8_lvt": (0.35, 0.5), "nfet_03v3_nvt": (0.5,)}
 POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
-MODES = ("vds150", "vds300", "diode")   # |Vds| 0.15 V, 0.3 V, and drain on gate
+MODES = ("vds150", "vds300", "vds450", "diode")   # |Vds| 0.15, 0.3 and 0.45 V, and drain on gate
 VGS = (-0.5, 1.26, 0.005)              # sweep of |Vgs|, V
 FINGER_W = 4.0                           # um, inside one model bin of every device at every length
 FINGERS = 2
 STRIP = 0.29                             # um, source and drain strip between gate and diffusion edge
-QUANTITIES = ("id", "gm", "gds", "vdsat", "vth", "cgg", "cdd", "capbd", "css", "capbs")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vdsat", "vth", "cgg", "cdd", "capbd", "css", "capbs")
 
 
 class DeviceError(RuntimeError):
@@ -39,6 +39,7 @@ class Op:
     cgg: float        # F/um
     cdd: float        # F/um, intrinsic plus junction
     css: float        # F/um, seen at the source with gate and drain held, intrinsic plus junction
+    gmb_gm: float = 0.0   # body transconductance over gm
 
 
 @dataclass
@@ -77,7 +78,7 @@ class Curve:
     def at_vgs(self, vgs: float) -> Op:
         d = {k: float(np.interp(vgs, self.vgs, a)) for k, a in self.data.items()}
         return Op(vgs=vgs, id=d["id"], gm_id=d["gm"] / d["id"], vdsat=d["vdsat"], vth=d["vth"],
-                  gm_gds=d["gm"] / d["gds"], cgg=d["cgg"], cdd=d["cdd"] + d["capbd"], css=d["css"] + d["capbs"])
+                  gm_gds=d["gm"] / d["gds"], cgg=d["cgg"], cdd=d["cdd"] + d["capbd"], css=d["css"] + d["capbs"], gmb_gm=d["gmbs"] / d["gm"])
 
     def gm_id_max(self) -> float:
         s = self._rising()
@@ -102,8 +103,8 @@ def deck(lib: Path, device: str, section: str) -> str:
     sign = POLARITY[device]
     lines = [f"* device sweep of {device} in section {section}",
              f".lib {lib} {section}", ".temp 27", "Vg g 0 0",
-             f"Vd150 d150 0 {sign * 0.15:g}", f"Vd300 d300 0 {sign * 0.3:g}"]
-    drains = {"vds150": "d150", "vds300": "d300", "diode": "g"}
+             f"Vd150 d150 0 {sign * 0.15:g}", f"Vd300 d300 0 {sign * 0.3:g}", f"Vd450 d450 0 {sign * 0.45:g}"]
+    drains = {"vds150": "d150", "vds300": "d300", "vds450": "d450", "diode": "g"}
     vectors = []
     for l in LENGTHS[device]:
         for mode in MODES:
@@ -149,7 +150,7 @@ def parse(text: str, device: str, section: str, temp: float) -> list[Curve]:
                     raise DeviceError(f"{device} {section} {temp:g} C: no column {key}")
                 v = col[key]
                 data[q] = np.abs(v) if q == "id" else v
-            for q in ("id", "gm", "gds", "cgg", "cdd", "capbd", "css", "capbs"):
+            for q in ("id", "gm", "gds", "gmbs", "cgg", "cdd", "capbd", "css", "capbs"):
                 data[q] = data[q] / w
             curves.append(Curve(device, l, section, temp, mode, sign * col["v-sweep"], data))
     return curves

@@ -111,6 +111,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     pole = {p: design.poles(curves, full, p, s.cs) for p in POINTS}
     noise = {p: design.noise_at(curves, devs, p, s.cs) for p in POINTS}
     gains = {p: design.gain(curves, devs, p) for p in POINTS}
+    dc_gains = {p: design.gain(curves, devs, p, cascodes="vds450") for p in POINTS}
     speed = design.booster_speed(curves)
     windows = {p: equations.window(x["ugf"], x["beta"], bst["w_booster"] * speed[p], x["fold"])
                for p, x in pole.items()}
@@ -127,7 +128,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
             "tail": design.tail_spread(curves, devs, rows, v_incm),
             "boosters": design.booster_ranges(curves, devs, bal["v_source"], bal["v_fold"]),
             "settle": settle, "steps": steps, "options": options, "poles": pole, "noise": noise,
-            "gain": gains, "bst": bst, "windows": windows, "allocation": alloc, "load_j": load_j,
+            "gain": gains, "dc_gain": dc_gains, "bst": bst, "windows": windows, "allocation": alloc, "load_j": load_j,
             "support": support, "full": full}
 
 
@@ -146,7 +147,8 @@ def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict) -> di
         st = design.step_at(curves, devs, bst, drive, p, t.slew, bal, s.load_j)
         rows[p] = (st, t.total + st.recovery)
     trial = design.Sizing(ip=s.ip, ib=ib, cs=s.cs, i_an=s.i_an, devices=devs, boosters=bst, load_j=s.load_j)
-    alloc = design.allocation(curves, trial, bst, design.bias_branches(design.support(trial, bst, drive)), drive)
+    alloc = design.allocation(curves, trial, bst, design.bias_branches(
+        [*design.support(trial, bst, drive), *design.bias_network(trial)]), drive)
     settles = not any(st.cut for st, _ in rows.values()) and design.in_time(max(t for _, t in rows.values()))
     return {"rows": rows, "ib": ib, "allocation": alloc, "settles": settles, "fits": settles and not alloc["over"]}
 
@@ -256,7 +258,7 @@ def render(r: dict, run: str) -> str:
     # DEVICES
     L += ["## Devices", "",
           f"Each device is swept as two fingers of {devices.FINGER_W:g} um, source and body grounded, at |Vds| "
-          "0.15 V, 0.3 V and as a diode. The tables give the 0.15 V sweep at 0.5 uA/um, the low Vds of the "
+          "0.15 V, 0.3 V, 0.45 V and as a diode. The tables give the 0.15 V sweep at 0.5 uA/um, the low Vds of the "
           "stacks at the ends of the swing. Capacitances are per um of width, the drain's with its junction.", ""]
     for d, ls in devices.LENGTHS.items():
         for l in ls:
@@ -592,7 +594,7 @@ def render(r: dict, run: str) -> str:
     for p, x in r["poles"].items():
         w = r["windows"][p]
         rows.append((p[0], f"{p[1]:g}", f"{x['ugf'] / 1e6:.0f}", f"{x['ugf_open'] / 1e6:.0f}",
-                     f"{x['c_out'] * 1e15:.0f}", f"{x['c_fold'] * 1e15:.0f}", f"{x['fold'] / 1e6:.0f}",
+                     f"{x['division']:.3f}", f"{x['division_bare']:.3f}", f"{x['c_out'] * 1e15:.0f}", f"{x['c_fold'] * 1e15:.0f}", f"{x['fold'] / 1e6:.0f}",
                      f"{x['source'] / 1e6:.0f}", f"{x['pm_open']:.0f}", f"{x['pm_both']:.0f}",
                      f"{w.low:.2f}", f"{w.high:.2f}"))
     L += ["## Poles and Eq. (10)", "",
@@ -600,11 +602,17 @@ def render(r: dict, run: str) -> str:
           "pair's input, and the cascodes' drains. The folding node carries the pair's and the sink's drains, "
           "the NMOS cascode's source and An's common-gate input's source. ugf is in the hold configuration, and with the "
           "open-loop bench's load (no Cs).", "",
+          "The pair's signal current divides at the folding node between the NMOS cascode and the output "
+          "conductance of the sink and the pair. An holds the folding node, so "
+          f"at the hold loop's crossover, where An's gain is {design.WINDOW_LOW:g} or more, the cascode's gm counts "
+          f"1 + {design.WINDOW_LOW:g} times. The hold ugf and the settling take that share. The open-loop ugf "
+          "takes the unboosted share, as the ac bench measures it until the boosters exist.", "",
           "The PMOS sources' gates sit on CMC, so the node between each source and its cascode carries no "
           "differential signal current. The phase margin counts the folding pole alone. The source pole and the "
           "margin that counting it would give are shown beside it. Eq. (10) takes each point's booster "
           "unity-gain frequency, which rises with its devices' gm/Id, and the folding pole as w_p2.", ""]
-    L += _table(["section", "T (C)", "ugf (MHz)", "ugf open loop (MHz)", "C_out (fF)", "C_fold (fF)",
+    L += _table(["section", "T (C)", "ugf (MHz)", "ugf open loop (MHz)", "share, boosted", "share, unboosted",
+                 "C_out (fF)", "C_fold (fF)",
                  "folding pole (MHz)", "source pole (MHz)", "phase margin (deg)", "with the source pole (deg)",
                  "window.low", "window.high"], rows)
     ppt, pm = design.worst({p: x["pm_open"] for p, x in r["poles"].items()}, min)
@@ -625,7 +633,12 @@ def render(r: dict, run: str) -> str:
           f"{_pt(gpt)}, {equations.db(g):.1f} dB. The rows ask {equations.db(a0_bind):.1f} dB, so each booster "
           f"needs {equations.db(need_boost):.1f} dB or more at that point. The boosters above reach {low:.1f} dB, "
           + ("enough." if low >= equations.db(need_boost) else "short of it: their output stages need more "
-             "gm/gds, a longer L or a cascode."), ""]
+             "gm/gds, a longer L or a cascode."), "",
+          "At the DC point the outputs sit at VCM and each cascode sees about 0.45 V, so the unboosted core has "
+          "more gain there than at full scale. The ac bench measures it before the boosters exist:", ""]
+    rows = [(p[0], f"{p[1]:g}", f"{equations.db(r['dc_gain'][p]['a0']):.1f}", f"{equations.db(r['gain'][p]['a0']):.1f}")
+            for p in POINTS]
+    L += _table(["section", "T (C)", "DC point, cascodes at 0.45 V (dB)", "full scale, 0.15 V (dB)"], rows)
     return "\n".join(L)
 
 
