@@ -635,12 +635,12 @@ C {devices/lab_pin.sym} 2720 230 0 1 {name=l155 lab=DREF}
 C {devices/lab_pin.sym} 2720 200 0 1 {name=l156 lab=VSS}
 T {VINCM} 2960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M_incm_f
-L=0.5
-W=4.45
+L=0.35
+W=4.8
 nf=1
-mult=48
-ad=0.64525 as=0.64525
-pd=4.74 ps=4.74
+mult=12
+ad=0.696 as=0.696
+pd=5.09 ps=5.09
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt

@@ -912,7 +912,7 @@ def bias_branches(rows: list) -> list:
 MIRROR_L = 4.0            # um, long enough that the IREF mirrors hold a few percent over their drain voltages
 MIRROR_FINGER = {"nfet_01v8_lvt": 4.99, "pfet_01v8_lvt": 4.96}
 IREF_FINGERS = 8          # fingers of the IREF input diode, so one mirror finger carries IREF / 8
-FOLLOWER_FINGERS = 48     # tail fingers of VINCM's follower, at about 1% of the tail's density
+FOLLOWER_FINGERS = 12     # pair fingers of VINCM's follower, at about 1% of the pair's density
 GENERATOR = {"nfet_01v8_lvt": (1.0, 0.5, 4), "pfet_01v8_lvt": (1.0, 0.35, 2)}   # um, um, mirror fingers
 
 
@@ -951,8 +951,8 @@ def bias_network(s: Sizing) -> list:
         tail_sink,
         Device("M_tr_cg", "tail loop's common-gate device", n, casc_n.l, unit, unit / FINGER_MIN, count=1,
                finger=FINGER_MIN, fingers=1, block="bias"),
-        Device("M_incm_f", "VINCM level shift, follower", p, tail.l, unit, unit / (FOLLOWER_FINGERS * tail.finger),
-               count=1, finger=tail.finger, fingers=FOLLOWER_FINGERS, block="bias"),
+        Device("M_incm_f", "VINCM level shift, follower", p, pair.l, unit, unit / (FOLLOWER_FINGERS * pair.finger),
+               count=1, finger=pair.finger, fingers=FOLLOWER_FINGERS, block="bias"),
         replace(replica("M_incm_d", "VINCM diode, pair replica", pair, 1), current=2 * unit),
         # The loop holds the replica at the reference current times 8 / 5, what the sources carry without An
         replace(replica("M_cm_nd", "VBIAS_CM loop's sensing diode", sink, 8), current=4 * unit * 8 / 5,
