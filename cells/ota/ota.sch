@@ -649,7 +649,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 3020 30 0 1 {name=l157 lab=VSS}
 C {devices/lab_pin.sym} 2980 0 0 0 {name=l158 lab=VBP_TAIL}
 C {devices/lab_pin.sym} 3020 -30 0 1 {name=l159 lab=TV}
-C {devices/lab_pin.sym} 3020 0 0 1 {name=l160 lab=VDD}
+C {devices/lab_pin.sym} 3020 0 0 1 {name=l160 lab=TV}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M_incm_d
 L=0.35
 W=4.8

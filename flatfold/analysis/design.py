@@ -295,12 +295,17 @@ def search_stacks(curves: dict, devs: dict, error: float, i_an: float, extra: di
     return best[2]
 
 
+WINDOW_MODE = "vds450"
+
+
 def window_of(curves: dict, devs: dict, v_fold: float) -> dict:
     """The PMOS pair's input common-mode window at each point, body on source, folding node fixed."""
     rows = {}
     for p in POINTS:
-        pair = devs["M_in"].op(curves, p)
-        tail = devs["M_tail"].op(curves, p)
+        # Both sit near 0.45 V of |Vds| with VINCM in its window. The tail's Vdsat at 3 uA/um is above 0.15 V,
+        # so read at 0.15 V it comes from the triode region and reads about 50 mV high.
+        pair = devs["M_in"].op(curves, p, WINDOW_MODE)
+        tail = devs["M_tail"].op(curves, p, WINDOW_MODE)
         low = v_fold + pair.vdsat + MARGIN - pair.vgs
         high = VDD - tail.vdsat - MARGIN - pair.vgs
         rows[p] = (low, high, pair.vgs)
@@ -779,12 +784,21 @@ def vincm(rows: dict) -> dict:
             "narrowest": width, "narrow_point": narrow_point}
 
 
-def replica_vincm(rows: dict, window: dict) -> dict:
-    """VINCM at each point: the fixed value, or half the narrowest window below the top of each point's window,
-    where a replica of the tail at its Vsd margin and of the pair at its Vsg puts it."""
-    if window["fixed"]:
-        return {p: window["value"] for p in rows}
-    return {p: high - window["narrowest"] / 2 for p, (low, high, _) in rows.items()}
+def follower_vincm(curves: dict, devs: dict) -> dict:
+    """VINCM at each point as the bias network makes it: a follower of pair fingers at about 1% of the pair's
+    density, its gate on the tail's gate and its body on its source, lifts the tail's gate by its Vsg, and a
+    diode of one pair finger steps down from there. The tail then sits the tail's Vsg less the follower's
+    below VDD."""
+    unit = IREF / IREF_FINGERS
+    tail, pair = devs["M_tail"], devs["M_in"]
+    out = {}
+    for p in POINTS:
+        vsg_tail = tail.op(curves, p, WINDOW_MODE).vgs
+        follower = curves[(pair.device, pair.l, p[0], p[1], WINDOW_MODE)].at_current(
+            unit / (FOLLOWER_FINGERS * pair.finger)).vgs
+        diode = curves[(pair.device, pair.l, p[0], p[1], "diode")].at_current(2 * unit / pair.finger).vgs
+        out[p] = VDD - vsg_tail + follower - diode
+    return out
 
 
 def tail_spread(curves: dict, devs: dict, rows: dict, v_incm: dict) -> dict:

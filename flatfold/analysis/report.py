@@ -86,7 +86,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     first = design.balance(curves, devs, s.error)
     rows = design.window_of(curves, devs, first["v_fold"])
     vin = design.vincm(rows)
-    v_incm = design.replica_vincm(rows, vin)
+    v_incm = design.follower_vincm(curves, devs)
     sims = replicas.run(k, out / "replicas", cases(s, support, first, rows, v_incm, curves))
     low = f"{design.VDD:.2f}"
     ratio = {"tail": {p: sims["tail replica"][p].ratio for p in POINTS},
@@ -435,11 +435,17 @@ def render(r: dict, run: str) -> str:
     else:
         L += [f"The window common to every point runs from {vin['low']:.3f} V (at {_pt(vin['low_point'])}) to "
               f"{vin['high']:.3f} V (at {_pt(vin['high_point'])}), so no fixed VINCM fits with 50 mV to spare. "
-              f"The OTA makes VINCM from a replica of its tail and pair. The replica holds VINCM half the "
-              f"narrowest window, {_mv(vin['narrowest'] / 2)} mV, below the top of the window at each point, so it "
-              f"keeps at least that much to either edge. The narrowest window is at {_pt(vin['narrow_point'])}, "
-              f"and VINCM runs from {min(r['v_incm'].values()):.3f} to {max(r['v_incm'].values()):.3f} V over the "
-              "points.", ""]
+              "The OTA makes VINCM from its tail's gate. A follower of pair fingers at about 1% of the pair's "
+              "density, its body on its source as the pair's is, lifts the tail's gate by its Vsg, and a diode of one pair finger steps down from there, so "
+              "the tail sits the difference of the two PMOS Vsg below VDD, and the pair's Vsg below the tail. "
+              "The tail replica sees the same VINCM, so its ratio holds wherever VINCM lies.", ""]
+        margins = {p: (r["v_incm"][p] - x[0], x[1] - r["v_incm"][p]) for p, x in r["window"].items()}
+        (blo_p, blo), (tlo_p, tlo) = (design.worst({p: m[0] for p, m in margins.items()}, min),
+                                      design.worst({p: m[1] for p, m in margins.items()}, min))
+        L += [f"VINCM runs from {min(r['v_incm'].values()):.3f} to {max(r['v_incm'].values()):.3f} V over the "
+              f"points. It keeps {_mv(tlo)} mV at least to the top of the window (at {_pt(tlo_p)}) and "
+              f"{_mv(blo)} mV at least to the bottom (at {_pt(blo_p)}), against the 50 mV that the window "
+              f"asks.", ""]
     spread = r["tail"]
     lo_p, lo = design.worst(spread, min)
     hi_p, hi = design.worst(spread)
