@@ -638,7 +638,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M_incm_f
 L=0.35
 W=4.8
 nf=1
-mult=12
+mult=6
 ad=0.696 as=0.696
 pd=5.09 ps=5.09
 nrd=0 nrs=0

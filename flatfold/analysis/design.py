@@ -926,7 +926,7 @@ def bias_branches(rows: list) -> list:
 MIRROR_L = 4.0            # um, long enough that the IREF mirrors hold a few percent over their drain voltages
 MIRROR_FINGER = {"nfet_01v8_lvt": 4.99, "pfet_01v8_lvt": 4.96}
 IREF_FINGERS = 8          # fingers of the IREF input diode, so one mirror finger carries IREF / 8
-FOLLOWER_FINGERS = 12     # pair fingers of VINCM's follower, at about 1% of the pair's density
+FOLLOWER_FINGERS = 6      # pair fingers of VINCM's follower, at about 1% of the pair's density
 GENERATOR = {"nfet_01v8_lvt": (1.0, 0.5, 4), "pfet_01v8_lvt": (1.0, 0.35, 2)}   # um, um, mirror fingers
 
 
