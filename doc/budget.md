@@ -147,8 +147,9 @@ project the extracted OTA as the proxy plus these costs for its 1,269 fingers, a
 ### The budget
 
 CI took 30.43 minutes at 256b975 (the first table), which leaves 29.6 minutes of 2 cores, 59 CPU minutes, for
-the OTA's benches when signoff keeps both cores busy. Only ac is written; for the others the second column is
-what we assume one run does.
+the OTA's benches when signoff keeps both cores busy. ac and op's DC point are written and run on the
+schematic (below). Op's clocked transient comes with the SC-CMFB; for it and the other benches the second column
+is what we assume one run does.
 
 | bench | one run | runs | CPU min a run | CPU min |
 |---|---|---|---|---|
@@ -183,3 +184,17 @@ minutes). Candidates, each to be measured before it is taken:
 - AC sweeps at 10 points a decade, the ugf and the margins read between points: 51 CPU minutes less.
 - One clocked period where the charge-balance initial conditions already give the steady state: 17 less.
 - The window bench's three netlists in one ngspice run: 7 less.
+
+### The schematic's benches
+
+Until the layout exists signoff runs ac and op on the xschem netlist, 47 instances with mult. Measured at commit
+28d466b, alone on two cores of the 8:
+
+    /usr/bin/time taskset -c 2,3 signoff run -v signoff/ota.toml
+
+| bench | runs | wall | CPU |
+|---|---|---|---|
+| ac and op together | 30 ac, 30 op at the points, 30 op samples at tt | 0.62 min | 1.16 min |
+
+The op bench runs on the mismatch samples because output_cm_mismatch names it. It prints no clocked figure yet,
+so that row stands open.
