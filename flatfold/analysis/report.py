@@ -426,9 +426,9 @@ def render(r: dict, run: str) -> str:
           f"The PMOS pair has its body on its source (its n-well is the tail node), so its Vsg does not move with "
           f"VINCM. With the folding nodes at {bal['v_fold']:.3f} V, VINCM must keep the pair's Vsd and the "
           "tail's Vsd each 50 mV above Vdsat.", ""]
-    L += _table(["section", "T (C)", "pair Vsg (V)", "VINCM low (V)", "VINCM high (V)", "width (mV)"],
-                [(p[0], f"{p[1]:g}", f"{x[2]:.3f}", f"{x[0]:.3f}", f"{x[1]:.3f}", _mv(x[1] - x[0]))
-                 for p, x in r["window"].items()])
+    L += _table(["section", "T (C)", "pair Vsg (V)", "VINCM low (V)", "VINCM high (V)", "width (mV)", "VINCM (V)"],
+                [(p[0], f"{p[1]:g}", f"{x[2]:.3f}", f"{x[0]:.3f}", f"{x[1]:.3f}", _mv(x[1] - x[0]),
+                  f"{r['v_incm'][p]:.3f}") for p, x in r["window"].items()])
     if vin["fixed"]:
         L += [f"The window common to every point is {vin['low']:.3f} to {vin['high']:.3f} V, so a fixed VINCM of "
               f"{vin['value']:.3f} V keeps 50 mV each side.", ""]
