@@ -22,8 +22,10 @@ changes, B budgets) with the impact.
      - CMC is a port. Benches tie it through 1 T ohm to the SC loop's steady state, open-loop benches close a
        DC-only loop through 1 TH, hold benches put 1 T ohm across each Cs. The op bench compares this point
        with the clocked steady state (row op_consistency). Sections 1, 2 and 7.
-     - open: issue 8, OTA core with the bench loops in its ac bench. Issue 10, the op bench's clocked
-       steady state. Stands as ``ota:spec:op_consistency`` in ``signoff/pending``.
+     - handled for the small-signal point: ``benches/ac.sp`` and ``benches/op.sp`` hold CMC through 1 T ohm and
+       close the DC loop through 1 TH, and at every one of the 30 points the schematic's outputs sit within 2.7 mV
+       of VCM (``signoff run -v signoff/ota.toml`` at commit 28d466b). Open: the op bench's clocked steady state
+       comes with the SC-CMFB. Stands as ``ota:spec:op_consistency``.
    * - DR-02 The window rows cannot be measured by a plain deck.
      - w_booster needs a probe between a booster's output and the cascode gates, nets inside the extracted
        ota, which holds no source.
@@ -36,10 +38,12 @@ changes, B budgets) with the impact.
      - ``xschem -n -s -q -x ota.sch`` with the kit's xschemrc writes a bare deck. LVS finds no subcircuit
        and benches find no ota.
      - O, blocks sign-off
-     - The project's xschemrc sources the kit's and sets top_is_subckt and lvs_netlist to 1. A test requires
-       ``.subckt ota`` with the symbol's pins in order, and a garbled .sch fails. Sections 3 and 9.
-     - open: issue 7, the xschemrc and schematic netlisting. Primitives need none, the library writes their
-       netlists.
+     - The project's xschemrc sources the kit's and sets top_is_subckt. It keeps lvs_netlist at 0, since the LVS
+       format drops mult and the strip geometry (DR-61) and the kit's netgen setup reads the simulation form too.
+       A run that loads fewer records than the .sch holds fails. Sections 3 and 9.
+     - handled: ``tests/test_xschem.py`` (the ``.subckt`` line in the symbol's pin order, mult and strip geometry,
+       three garbled schematics that leave no netlist, an empty HOME, the kit named nokit), and ``make netlist``,
+       which writes build/netlist/ota.spice.
    * - DR-04 beta from extracted capacitance misses the gate capacitance.
      - Cs 0.25 pF with a 20/0.35 input pair. Cgg is in the model, not in the extracted netlist, so beta reads
        high and window_p_low reads low.
@@ -321,7 +325,9 @@ changes, B budgets) with the impact.
      - The phase margin now counts the folding pole alone (DR-39), and a cascode whose gate is held loads
        the folding node with its source's capacitance, not its Cgg. The sizing gives 72 deg at ss and 125 C
        before the doublets (hand analysis, ``make analysis`` at commit 464313e).
-     - open: issue 10, ac bench on the schematic. Stands as ``ota:spec:phase_margin``.
+     - open for the boosted OTA. Unboosted, the schematic's ac bench reads 70.5 to 74.6 deg over the 30 points
+       (``signoff run -v signoff/ota.toml`` at commit 28d466b). Stands as ``ota:spec:phase_margin`` for the
+       layout.
    * - DR-35 The first sizing keeps almost no margin at the hot points.
      - At 125 C both stacks keep 1 to 2 mV over Vdsat + 50 mV, the current is 4 uA inside 600 uA, and settling
        takes 17.9 of its 18 ns at fs and 125 C. Any extra capacitance or mirror error on the schematic takes
@@ -331,7 +337,10 @@ changes, B budgets) with the impact.
        is 2 uA inside 600 uA and settling takes 17.6 of 18 ns at fs and 125 C (hand analysis, ``make
        analysis`` at commit 464313e). The schematic benches measure what the hand analysis estimates, and the
        sizing is repeated from their figures.
-     - open: issue 10, ac and op benches on the schematic over corners.
+     - The schematic showed it. With the folding node's current division in the model (DR-66) the sizing that
+       settles needs Ip = 120 uA and 660 uA in all at fs and 125 C (``make analysis`` at commit 10abdf6), and the
+       schematic draws up to 638.4 uA without the boosters (``signoff run -v signoff/ota.toml`` at commit
+       28d466b). Open: ``ota:spec:current/schematic``, and the analysis after the fifth review.
    * - DR-39 The hand analysis' phase margin counts a pole that the differential signal does not pass.
      - The analysis gave 46 deg at ss and 125 C from the folding and source-node poles. The PMOS sources'
        gates sit on CMC, so the node between each source and its cascode carries no differential signal
@@ -341,12 +350,14 @@ changes, B budgets) with the impact.
        that counting it would give beside it. A cascode's gate is held, so its source now shows the
        device's css and source junction, not its Cgg. The sizing gives 72 deg at ss and 125 C, where counting
        the source pole would give 47 deg (hand analysis, ``make analysis`` at commit 464313e).
-     - handled for the estimate: ``tests/test_coresim.py::test_core_against_the_check_point`` simulates the
-       core at ss, 125 C and 1.14 V with its cascode gates fixed where ideal boosters put them. On the sizing
-       of 464313e it gives 74.7 deg against 72.4 deg and a ugf of 116 MHz against 134 MHz (limits 6 deg and
-       0.8 to 1.25). Unboosted, part of the pair's signal current stays at the folding node. With the
-       boosters ideal the same run gives 138 MHz. ``tests/test_devices.py::test_folding_pole_against_an_ac_simulation``
-       checks the folding pole alone. The boosters' doublets stay open: ``ota:spec:phase_margin``.
+     - handled for the estimate: ``tests/test_coresim.py::test_core_against_the_check_point`` simulates the core
+       at ss, 125 C and 1.14 V with its cascode gates fixed where ideal boosters put them. On the sizing of
+       464313e it gives 74.7 deg against 72.4 deg and a ugf of 116 MHz against 134 MHz (limits 6 deg and 0.8 to
+       1.25). Unboosted, part of the pair's signal current stays at the folding node. With the boosters ideal the
+       same run gives 138 MHz. ``tests/test_devices.py::test_folding_pole_against_an_ac_simulation`` checks the
+       folding pole alone. The boosters' doublets stay open: ``ota:spec:phase_margin``. On the unboosted schematic
+       the ac bench reads 71.1 deg at ss, 125 C and 1.14 V against the analysis' 74 deg, and 70.5 to 74.6 deg over
+       the 30 points (``signoff run -v signoff/ota.toml`` at commit 28d466b).
    * - DR-40 The tail replica uses narrower fingers than the tail, so the tail runs 14 to 24% low.
      - M_tail_ref of 2 x 1.75 um against M_tail of 14 x 5 um, both at L 0.5 um with their drains at one
        voltage, gave the tail 0.80 of its current at tt and 27 C and 0.76 to 0.86 over the points. The
@@ -359,9 +370,11 @@ changes, B budgets) with the impact.
        (tail), 0.983 to 1.017 (sink), 0.994 to 1.007 (VBIAS_CM) and 0.938 to 1.067 (An's load) at the other
        sections, because the kit's corner shift of the threshold scales with the instance's total width
        (hand analysis, ``make analysis`` at commit 464313e).
-     - handled: ``tests/test_analysis.py::test_replica_of_another_finger_is_flagged_in_both_orders``, the
-       analysis stops on a replica off its device's finger, and ``tests/test_replicas.py`` runs the narrow
-       and same-finger tail replicas at tt. The op bench prints each replica's ratio (issue 10).
+     - handled: ``tests/test_analysis.py::test_replica_of_another_finger_is_flagged_in_both_orders``, the analysis
+       stops on a replica off its device's finger, and ``tests/test_replicas.py`` runs the narrow and same-finger
+       tail replicas at tt. The op bench prints each replica's ratio (issue 10). The op bench prints each ratio
+       per finger. On the schematic the tail's lies within 0.9981 to 0.9989 and the sinks' within 0.9977 to 1.0000
+       over the 30 points (``signoff run -v signoff/ota.toml`` at commit 28d466b).
    * - DR-41 The VBIAS_CM replica is a diode and sees the wrong Vsd, so the output common mode misses VCM.
      - The diode replica sees Vsd = Vsg while the sources see 0.17 V at 1.14 V and 0.29 V at 1.26 V. A
        simulation of the first sizing gave -32.0 mV at sf -40 C 1.14 V and +30.4 mV at fs 125 C 1.26 V.
@@ -372,7 +385,10 @@ changes, B budgets) with the impact.
        replicas' ratio errors. That error, and 3 sigma of the replica's mismatch and of both boosters'
        offsets as they reach the sources, are in the headroom table's error term, 31.9 mV in all (hand
        analysis, ``make analysis`` at commit 464313e).
-     - open for the circuit: the op bench on the schematic (issue 10); ``ota:spec:output_cm_error``.
+     - handled at the DC point: VBIAS_CM comes from ten source fingers under eight cascode fingers held by a loop
+       (doc/ota.md, DR-70). The source replica's ratio is 0.9823 to 1.0200 and the schematic's outputs sit within
+       2.7 mV of VCM at every point (``signoff run -v signoff/ota.toml`` at commit 28d466b). Open for the clocked
+       steady state: ``ota:spec:output_cm_error``.
    * - DR-42 An's common-gate current flows into the folding node, and the sinks were not sized for it.
      - The pair's 105 uA and M_an_cg's 17.1 uA left 87.9 uA for the cascode at each folding node, and in a
        full step 227.1 uA entered a 210 uA sink.
@@ -380,8 +396,10 @@ changes, B budgets) with the impact.
      - Each sink carries Ip + Ib + I_an, 234.48 uA in the new sizing, and the folding node counts An's
        common-gate input. The folding pole is 421 MHz at ss and 125 C (hand analysis, ``make analysis`` at
        commit 464313e).
-     - handled: ``tests/test_analysis.py::test_sink_sized_without_an_current_fails_the_balance``; the
-       analysis stops where the folding node leaves the cascode another current than its own.
+     - handled: ``tests/test_analysis.py::test_sink_sized_without_an_current_fails_the_balance``; the analysis
+       stops where the folding node leaves the cascode another current than its own. The schematic draws the sinks
+       at Ip + Ib + I_an without An, so its NMOS cascodes carry An's share too, 134.9 to 139.6 uA against 135.8 uA
+       at the comparison points of doc/ota.md (``signoff run -v signoff/ota.toml`` at commit 28d466b).
    * - DR-43 The boosters' output stages slew at about 6 V/us, so a 1 V step does not settle in 20 ns.
      - Ap's output stage had 2.5 uA into 388 fF and An's 3.3 uA into 511 fF. In a full step the receiving
        cascode cut off and An's output fell to 0 V, taking 31 to 110 ns to return.
@@ -397,8 +415,8 @@ changes, B budgets) with the impact.
        stages. At 1 uA/um they alone ask 1.22 times what that node may carry, so the boosters' first
        stages are not settled by this analysis.
      - handled for the estimate: ``tests/test_analysis.py::test_step_whose_receiving_cascode_cuts_off_is_flagged``
-       and ``::test_step_just_inside_keeps_conducting``. Open for the circuit: the settle bench and the
-       boosters' own AC runs (issue 11), ``ota:spec:settling``.
+       and ``::test_step_just_inside_keeps_conducting``. Open for the circuit: the settle bench and the boosters'
+       own AC runs (issue 11), ``ota:spec:settling``. No schematic figure yet: the boosters are not drawn.
    * - DR-44 The inner-node references have no error budget.
      - At 1.14 V the folding node had to stay within 0.123 to 0.126 V at ss and 125 C, and a Delta-Vgs
        reference moves by tens of mV over the points.
@@ -411,8 +429,11 @@ changes, B budgets) with the impact.
        there. Closing them needs more headroom or larger booster inputs, whose capacitance lowers the
        folding pole. The two targets are taken as exact, and the circuit that makes them is the
        schematic's.
-     - open: the op bench prints both inner nodes against their bands (issue 10). The report at one point
-       is tested by ``tests/test_analysis.py::test_reference_outside_its_band_at_one_point_is_reported_there``.
+     - The op bench prints both references and both inner nodes against the headroom table's bands at every point.
+       On the schematic An's reference stands up to 10.6 mV outside its band (ss, 125 C, 1.26 V) and Ap's up to
+       55.9 mV (fs, 125 C, 1.14 V), while the stand-in generators set the inner nodes (``signoff run -v
+       signoff/ota.toml`` at commit 28d466b). Open: the references sized for mismatch, in the analysis after the
+       fifth review.
    * - DR-45 nfet pairs fail met1.2 at every L but 0.15 um.
      - nfet_01v8_lvt 47.2 um / 0.995 um, ABAB in two rows (rd_06 of the random draw): at each row end the
        gate tap's met1 patch stood 0.125 um from the outer dummy column's met1. Every nfet cell of the draw
@@ -513,3 +534,119 @@ changes, B budgets) with the impact.
        current. A stack whose search ends unfound reads 0. One AC run then gives every figure. On the
        schematic the figures agree with the loops' to 0.1%.
      - handled: ``tests/test_cascode_bench.py``. The search's steps stand in each run's log.
+   * - DR-58 Replica ratios depend on how the netlist draws a device.
+     - The sink reference against the sink with total W and nf read 1.0084 at ss 125 C and 0.9834 at sf -40 C, and
+       per finger with mult 1.0000 at every point (the fifth review).
+     - open risk
+     - The schematic draws every device per finger with mult, as the layout will, from the sizing table's finger
+       and count. Section 1.
+     - handled on the schematic: ``tests/test_schematic.py::test_schematic_is_the_sizing``, and the op bench's
+       ratios per finger, the tail's 0.9981 to 0.9989 and the sinks' 0.9977 to 1.0000 (``signoff run -v
+       signoff/ota.toml`` at commit 28d466b). The analysis' own replica runs still draw total W with nf, until the
+       analysis after the fifth review.
+   * - DR-61 The LVS-format netlist is simulated.
+     - With lvs_netlist set, xschem writes nf=1 m=94 and no mult, ad, as, pd or ps. A 16-finger device then shows
+       the mismatch of one finger, and each folding node lacks about 100 fF of junction.
+     - blocks rows
+     - xschemrc keeps the symbols' simulation form, mult = m and the strip geometry of a finger. Section 3.
+     - handled: ``tests/test_xschem.py`` and ``tests/test_schematic.py`` hold the form, and
+       ``tests/test_netlist_form.py`` compares it. mirror_n_sink over 30 seeds reads 7.87% current sigma in the
+       simulation form against 7.34% one instance a finger (limit 20%), the LVS form 12.63%. cascode_n_stack's
+       middle node reads 62.59 fF against 71.82 fF extracted (limit 20%). doc/netlist-form.md gives the runs.
+   * - DR-65 The extracted OTA's transients do not fit in 60 minutes.
+     - A proxy of about 1,230 per-finger instances took 81.5 s for 300 ns at 50 ps, so settle and op at 30 points
+       and 30 samples came to about 122 CPU minutes against about 60 left on 2 cores.
+     - blocks the CI budget
+     - The OTA's benches are budgeted from a proxy before they are written: one clocked transient for op and
+       settle, the step from the 0.5 mV criterion, the fewest periods, KLU. Section 10.
+     - open: doc/budget.md, from ``benches/proxy.py`` timed at commit 5256bf7 with 1,269 instances. KLU and a 0.5
+       ns step bring op and settle from about 1,380 to 41 CPU minutes, and the 0.5 ns step resolves the settled
+       output within 3 uV of the 50 ps run. All eleven benches still project to 162 CPU minutes against 59. The
+       schematic's ac and op take 1.16 CPU minutes.
+   * - DR-66 The hand analysis' ugf leaves out the current that stays at the folding node.
+     - On the unboosted schematic of the fourth review's sizing 0.898 to 0.905 of the pair's gm reaches the output
+       at tt 27 C, ss 125 C and fs 125 C. The output conductance of the sink and the pair takes the rest, so the
+       analysis' gm / C read up to 11% high.
+     - blocks current
+     - The analysis takes that share in ugf and settling, with An's gain of 1.4 or more at the hold loop's
+       crossover. The sizing that settles in 18 ns then needs Ip = 120 uA and 660 uA in all, 60 uA over the row
+       (``make analysis`` at commit 10abdf6). The schematic is drawn at that sizing, and its open-loop ugf with
+       the gates held lies within 7% of the analysis'.
+     - open: ``ota:spec:current/schematic``, 638.4 uA at fs 125 C 1.26 V without the boosters (``signoff run -v
+       signoff/ota.toml`` at commit 28d466b).
+       ``tests/test_analysis.py::test_folding_node_keeps_a_share_of_the_signal_current`` holds the model.
+   * - DR-67 The cascode gates' driving impedance lowers ugf and the nondominant pole.
+     - The stand-in generators hold the cascode gates through 10 to 20 k ohm. Against the same schematic with each
+       gate net on 1 F, ugf is 18 to 19% and f135 24 to 26% lower at tt 27 C, ss 125 C and fs 125 C, 1.14 V (a run
+       of benches/ac.sp with the gates held, outside the project's decks). The schematic's ugf reads 103.0 MHz at
+       fs 125 C.
+     - open risk, ugf and phase margin
+     - None here. The boosters' output stages drive these gates with a few uA, so their output impedance at the
+       OTA's ugf belongs in the boosters' analysis.
+     - open: the boosters and their benches. doc/ota.md gives the comparison.
+   * - DR-68 The hand analysis' unboosted gain left out the cascodes' body effect and their Vds at the DC point.
+     - At tt 27 C the schematic read 35.5 dB at the DC point against 31.4 dB. The cascodes' gmb adds 17 to 19% to
+       their gain, and they see about 0.45 V there, beyond the 0.3 V of the sweeps.
+     - low, the booster gain that the analysis asks
+     - The sweeps add 0.45 V and gmbs, and the gain counts gm + gmb of each cascode. The analysis gives 35.2 dB at
+       tt 27 C (``make analysis`` at commit 10abdf6). At 125 C the schematic reads 2.4 and 3.8 dB more, since the
+       stand-ins give the sources more Vsd than the analysis' 0.983 V.
+     - run: the ac bench against doc/hand-analysis.md, in doc/ota.md (``signoff run -v signoff/ota.toml`` at
+       commit 28d466b).
+   * - DR-69 The tail's Vdsat came from the triode part of its sweep, and VINCM had no circuit.
+     - At 3 uA/um the tail's Vdsat, 0.23 to 0.32 V on the schematic, lies above the sweep's 0.15 V, which read it
+       about 50 mV high. VINCM, half the narrowest window below the top, was a rule that no drawn circuit made.
+     - open risk, the input window
+     - The window reads the tail and the pair at 0.45 V, and VINCM is modelled as the schematic makes it, a
+       follower of six pair fingers on the tail's gate, its body on its source, and a diode of one. The analysis
+       gives 0.144 to 0.515 V (``make analysis`` at commit 10abdf6), within 16 mV of the schematic at the
+       comparison points.
+     - run: the op bench, VINCM 0.128 to 0.626 V with 180.3 mV at least to the edges of the window (``signoff run
+       -v signoff/ota.toml`` at commit 28d466b).
+   * - DR-70 No diode connection makes VBIAS_CM at fast PMOS and 125 C.
+     - At fs 125 C the sources carry 0.8 uA a finger at a Vsg of about 40 mV and a Vsd of about 160 mV. A replica
+       whose gate is on its cascode's drain would need that drain above the source node, and a PMOS pull-up on
+       VBIAS_CM sits in triode there. The analysis' replica runs force each drain and did not meet it.
+     - blocks output_cm_error and output_cm_mismatch
+     - A loop senses the replica's current in a diode, sets it against a mirror output on its one high-impedance
+       node and drives an NMOS pull-down on a diode of source fingers, whose gate is VBIAS_CM. A 2 pF gate
+       capacitor on that node stopped the ringing that the first version showed at tt 27 C.
+     - handled at the DC point: ``tests/test_startup.py`` settles every corner within 1 mV, and the op bench puts
+       the outputs within 2.7 mV of VCM (``signoff run -v signoff/ota.toml`` at commit 28d466b).
+   * - DR-71 The hand analysis' An reference stood on a sink replica that nothing held at the folding node.
+     - A sink finger at the sinks' gate voltage that carries less than a sink finger's current falls into triode,
+       tens of mV above VSS, so the analysis' reference had no circuit.
+     - low
+     - An's reference stands on the sink reference's drain, which its cascode replica holds at the folding node's
+       voltage, and the sink reference carries its current. The table drops M_an_ref_sink.
+     - run: the op bench's ref_fold_out_mv, -13.8 to 10.6 mV against the band over the 30 points (``signoff run -v
+       signoff/ota.toml`` at commit 28d466b).
+   * - DR-72 The IREF mirrors drift with their drain voltages and temperature.
+     - Every bias current is a whole number of IREF / 8 fingers, and each mirror output sees another drain voltage
+       than its diode. The absolute currents follow.
+     - low, current row
+     - The mirrors are at L 4 um. The replicas' ratios do not depend on the drift, since each copies its device
+       per finger.
+     - run: the core's currents run 1 to 5% over the analysis' at the comparison points of doc/ota.md (``signoff
+       run -v signoff/ota.toml`` at commit 28d466b).
+   * - DR-73 The references' mismatch moves the core's currents by several percent.
+     - Over 30 samples at tt the sink ratio has 5.7% sigma and the tail's 3.9%, the current 30.9 uA sigma up to
+       683.3 uA, and the output common mode at the DC point -14.3 to +9.7 mV, 6.4 mV sigma.
+     - blocks output_cm_mismatch and current
+     - The references sized for mismatch (DR-62), in the analysis after the fifth review.
+     - open: ``ota:spec:output_cm_mismatch``. The op bench's samples (``signoff run -v signoff/ota.toml`` at
+       commit 28d466b).
+   * - DR-74 cascode_n_stack's rc extraction joins some lower-finger sources through about 200 k ohm.
+     - A probe of this issue found ``Rw94 S__label4xt0 S__label4xt1 204613`` in its extracted netlist. With the
+       extracted resistors shorted the middle node reads 62.5 fF, as the simulation form does, against 71.82 fF.
+     - open risk
+     - None yet. The cascode's source wiring is looked at with the third review's repairs.
+     - open: found outside the tests, so no test holds it yet.
+   * - DR-75 Two forms' mismatch sigmas over 30 samples each are a coarse comparison.
+     - Each form draws its own samples, and the ratio of two sigmas of 30 samples scatters by about 19%, so two
+       equal forms land outside 20% for about one set of seeds in four. A first arrangement with all three forms
+       in one deck a seed read 0.69 of the per-instance sigma.
+     - low
+     - Each form runs alone a seed, as signoff draws its samples, with fixed seeds.
+     - ``tests/test_netlist_form.py``. The one-deck arrangement is not a test case, and its 0.69 is named in this
+       row.

@@ -288,3 +288,44 @@ def test_worst_over_points_and_supplies_in_both_orders(order):
 
 def test_settling_just_past_18_ns_is_late():
     assert design.in_time(18e-9) and not design.in_time(18.001e-9)
+
+
+# FOLDING NODE
+
+
+class _Fixed:
+    """A device curve that gives one operating point at any current."""
+
+    def __init__(self, op):
+        self.op = op
+
+    def at_current(self, density):
+        return self.op
+
+
+def _op(gm_id, gm_gds):
+    from flatfold.analysis.devices import Op
+    return Op(vgs=0.5, id=1e-6, gm_id=gm_id, vdsat=0.1, vth=0.4, gm_gds=gm_gds, cgg=1e-15, cdd=1e-15, css=1e-15)
+
+
+def _fold(gm_gds_sink):
+    devs = {"M_in": design.Device("M_in", "", "pfet_01v8_lvt", 0.35, 100e-6, 1e-6, mode="vds300"),
+            "M_casc_n": design.Device("M_casc_n", "", "nfet_01v8_lvt", 0.35, 100e-6, 1e-6),
+            "M_sink": design.Device("M_sink", "", "nfet_01v8_lvt", 0.5, 200e-6, 1e-6)}
+    curves = {("pfet_01v8_lvt", 0.35, "tt", 27.0, "vds300"): _Fixed(_op(12.0, 12.0)),
+              ("nfet_01v8_lvt", 0.35, "tt", 27.0, "vds150"): _Fixed(_op(20.0, 40.0)),
+              ("nfet_01v8_lvt", 0.5, "tt", 27.0, "vds150"): _Fixed(_op(20.0, gm_gds_sink))}
+    return curves, devs
+
+
+def test_folding_node_keeps_a_share_of_the_signal_current():
+    # cascode gm 2 mS; the sink's 4 mS over 20 and the pair's 1.2 mS over 12 leave 0.3 mS at the node
+    curves, devs = _fold(20.0)
+    assert design.division(curves, devs, ("tt", 27.0)) == pytest.approx(2.0 / 2.3)
+    assert design.division(curves, devs, ("tt", 27.0), boost=1.4) == pytest.approx(4.8 / 5.1)
+
+
+def test_a_stiffer_sink_leaves_more_to_the_cascode():
+    soft, stiff = (design.division(*_fold(g), ("tt", 27.0)) for g in (20.0, 40.0))
+    assert soft < stiff < 1.0
+    assert stiff == pytest.approx(2.0 / 2.2)

@@ -41,19 +41,8 @@ The OTA is drawn in xschem, `cells/ota/ota.sch` with its symbol `ota.sym`, at th
 device as the layout will draw it, W per finger, nf = 1 and mult = m = its finger count, with the geometry of a
 finger whose strips are shared. `make netlist` writes `build/netlist/ota.spice` through the project's `xschemrc`,
 which sources the kit's and writes a `.subckt` with the symbol's pins in order, in the symbols' simulation form.
-That netlist is what signoff simulates until the layout exists, and the LVS reference after. Its design note is
-doc/ota.md.
-
-| port | direction | use |
-|---|---|---|
-| VDD, VSS | supply | 1.14 to 1.26 V |
-| INP, INN | in | differential input, common mode at VINCM |
-| OUTP, OUTN | out | differential output, common mode at VCM |
-| VCM | in | the outputs' common mode, 0.545 V |
-| VINCM | out | the inputs' common mode that the OTA makes for the S/H's sampling switches |
-| VBIAS_CM | out | the CMFB's reference level, a monitor that no bench drives |
-| IREF | in | 10 uA into the pin |
-| CMC | in | the CMFB's control node, open in use, held by the small-signal benches |
+That netlist is what signoff simulates until the layout exists, and the LVS reference after. Its design note,
+doc/ota.md, gives its ports, bias and measured figures.
 
 ## A spec of your own
 
