@@ -737,8 +737,6 @@ def outside(rows: dict) -> list:
 
 # CURRENT
 
-
-
 def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | None = None) -> dict:
     """Current from VDD plus IREF at the worst point: replica-biased core and bias, plain-mirrored boosters
     and targets."""

@@ -148,7 +148,7 @@ project the extracted OTA as the proxy plus these costs for its 1,269 fingers, a
 
 CI took 30.43 minutes at 256b975 (the first table), which leaves 29.6 minutes of 2 cores, 59 CPU minutes, for
 the OTA's benches when signoff keeps both cores busy. ac and op's DC point are written and run on the
-schematic (below). Op's clocked transient comes with the SC-CMFB; for it and the other benches the second column
+schematic (below). Op's clocked transient comes with the SC-CMFB. For it and the other benches the second column
 is what we assume one run does.
 
 | bench | one run | runs | CPU min a run | CPU min |
