@@ -436,8 +436,9 @@ def render(r: dict, run: str) -> str:
         L += [f"The window common to every point runs from {vin['low']:.3f} V (at {_pt(vin['low_point'])}) to "
               f"{vin['high']:.3f} V (at {_pt(vin['high_point'])}), so no fixed VINCM fits with 50 mV to spare. "
               "The OTA makes VINCM from its tail's gate. A follower of pair fingers at about 1% of the pair's "
-              "density, its body on its source as the pair's is, lifts the tail's gate by its Vsg, and a diode of one pair finger steps down from there, so "
-              "the tail sits the difference of the two PMOS Vsg below VDD, and the pair's Vsg below the tail. "
+              "density, its body on its source as the pair's is, lifts the tail's gate by its Vsg, and a diode of "
+              "one pair finger steps down from there, so the tail sits the difference of the two PMOS Vsg below "
+              "VDD, and the pair's Vsg below the tail. "
               "The tail replica sees the same VINCM, so its ratio holds wherever VINCM lies.", ""]
         margins = {p: (r["v_incm"][p] - x[0], x[1] - r["v_incm"][p]) for p, x in r["window"].items()}
         (blo_p, blo), (tlo_p, tlo) = (design.worst({p: m[0] for p, m in margins.items()}, min),
@@ -600,7 +601,8 @@ def render(r: dict, run: str) -> str:
     for p, x in r["poles"].items():
         w = r["windows"][p]
         rows.append((p[0], f"{p[1]:g}", f"{x['ugf'] / 1e6:.0f}", f"{x['ugf_open'] / 1e6:.0f}",
-                     f"{x['division']:.3f}", f"{x['division_bare']:.3f}", f"{x['c_out'] * 1e15:.0f}", f"{x['c_fold'] * 1e15:.0f}", f"{x['fold'] / 1e6:.0f}",
+                     f"{x['division']:.3f}", f"{x['division_bare']:.3f}", f"{x['c_out'] * 1e15:.0f}",
+                     f"{x['c_fold'] * 1e15:.0f}", f"{x['fold'] / 1e6:.0f}",
                      f"{x['source'] / 1e6:.0f}", f"{x['pm_open']:.0f}", f"{x['pm_both']:.0f}",
                      f"{w.low:.2f}", f"{w.high:.2f}"))
     L += ["## Poles and Eq. (10)", "",
@@ -642,8 +644,8 @@ def render(r: dict, run: str) -> str:
              "gm/gds, a longer L or a cascode."), "",
           "At the DC point the outputs sit at VCM and each cascode sees about 0.45 V, so the unboosted core has "
           "more gain there than at full scale. The ac bench measures it before the boosters exist:", ""]
-    rows = [(p[0], f"{p[1]:g}", f"{equations.db(r['dc_gain'][p]['a0']):.1f}", f"{equations.db(r['gain'][p]['a0']):.1f}")
-            for p in POINTS]
+    rows = [(p[0], f"{p[1]:g}", f"{equations.db(r['dc_gain'][p]['a0']):.1f}",
+             f"{equations.db(r['gain'][p]['a0']):.1f}") for p in POINTS]
     L += _table(["section", "T (C)", "DC point, cascodes at 0.45 V (dB)", "full scale, 0.15 V (dB)"], rows)
     return "\n".join(L)
 
