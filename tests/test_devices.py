@@ -127,6 +127,33 @@ def test_parse_of_a_short_output_fails():
         devices.parse(" v-sweep\n", "nfet_01v8_lvt", "tt", 27.0)
 
 
+# DRAWN SWEEPS
+
+def _cards(device):
+    text = devices.deck(kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice", device, "tt")
+    return [x.split() for x in text.splitlines() if x.startswith("x")]
+
+
+def test_sweeps_draw_each_finger_as_the_schematic():
+    for device in devices.LENGTHS:
+        for card in _cards(device):
+            fields = dict(x.split("=") for x in card if "=" in x)
+            assert card[5] == f"sky130_fd_pr__{device}"
+            assert (fields["w"], fields["nf"], fields["mult"], fields["m"]) == ("4", "1", "2", "2")
+            assert (fields["ad"], fields["as"], fields["pd"], fields["ps"]) == ("0.58", "0.58", "4.29", "4.29")
+            assert fields["nrd"] == fields["nrs"] == "0"
+
+
+def test_sweep_lengths_lie_in_one_bin_under_their_own_names():
+    k = kit.load()
+    assert devices.LENGTHS["pfet_01v8_lvt"] == (0.35, 0.5, 0.75, 1.0)
+    for device, lengths in devices.LENGTHS.items():
+        for l in lengths:
+            k.check_drawn(device, devices.FINGER_W, l)
+        names = [card[0] for card in _cards(device)]
+        assert len(names) == len(set(names)) == len(lengths) * len(devices.MODES), names
+
+
 # AGAINST A SECOND SIMULATION
 
 def _printed(folder, deck):
@@ -138,6 +165,29 @@ def _printed(folder, deck):
     got = {k: float(v) for k, v in re.findall(r"^(\S+)\s+=\s+([-+0-9.eE]+)\s*$", out.stdout, re.M)}
     assert got, out.stdout + out.stderr
     return got
+
+
+@pytest.mark.parametrize("device, l", [("nfet_01v8_lvt", 0.5), ("pfet_01v8_lvt", 1.0)])
+def test_sweep_per_um_is_one_finger_over_its_width(curves, tmp_path, device, l):
+    sign = devices.POLARITY[device]
+    lib = kit.load().root / "libs.tech" / "combined" / "sky130.lib.spice"
+    vectors = [f"@m.xone.msky130_fd_pr__{device}[{q}]" for q in devices.QUANTITIES]
+    deck = f"""* one finger alone at a point of the sweep
+.lib {lib} tt
+Vg g 0 {sign * 0.8}
+Vd d 0 {sign * 0.3}
+Xone d g 0 0 {devices.by_finger(device, devices.FINGER_W, l, 1)}
+.control
+set num_threads=1
+op
+""" + "\n".join(f"print {v}" for v in vectors) + "\n.endc\n.end\n"
+    got = _printed(tmp_path, deck)
+    swept = curves[(device, l, "tt", 27.0, "vds300")]
+    for q, v in zip(devices.QUANTITIES, vectors):
+        one = abs(got[v]) if q == "id" else got[v]
+        per_um = q not in ("vdsat", "vth")
+        expected = one / devices.FINGER_W if per_um else one
+        assert float(np.interp(0.8, swept.vgs, swept.data[q])) == pytest.approx(expected, rel=1e-3), q
 
 
 def test_top_stack_against_its_operating_point(curves, sized, tmp_path):
@@ -160,8 +210,8 @@ Vref ref 0 {bal['v_source']}
 Eboost boost 0 ref p 10000
 Vgc g_casc boost {bal['v_source'] - vsg_casc}
 Vout out 0 {v_out}
-Xsrc p g_src vdd vdd sky130_fd_pr__pfet_01v8_lvt w={fs.w:g} l={src.l:g} nf={fs.fingers}
-Xcasc out g_casc p vdd sky130_fd_pr__pfet_01v8_lvt w={fc.w:g} l={casc.l:g} nf={fc.fingers}
+Xsrc p g_src vdd vdd {devices.by_finger("pfet_01v8_lvt", fs.finger, src.l, fs.fingers)}
+Xcasc out g_casc p vdd {devices.by_finger("pfet_01v8_lvt", fc.finger, casc.l, fc.fingers)}
 .control
 set num_threads=1
 op

@@ -28,11 +28,34 @@ def test_instances_carry_each_geometry():
     case = Case("review", TAIL, NARROW, 3e-6, {("tt", 27.0): (0.5, 0.5)})
     text = replicas.deck(LIB, [case], "tt")
     device, replica = _fields(_line(text, "xc0k0d")), _fields(_line(text, "xc0k0r"))
-    assert (float(device["w"]), int(device["nf"]), float(device["l"])) == (70.0, 14, 0.5)
-    assert (float(replica["w"]), int(replica["nf"]), float(replica["l"])) == (3.5, 2, 0.5)
+    assert (float(device["w"]), int(device["nf"]), float(device["l"])) == (5.0, 1, 0.5)
+    assert (int(device["mult"]), int(device["m"])) == (14, 14)
+    assert (float(replica["w"]), int(replica["nf"]), float(replica["l"])) == (1.75, 1, 0.5)
+    assert (int(replica["mult"]), int(replica["m"])) == (2, 2)
+
+
+def test_per_finger_form_is_the_schematic_card():
+    # the sink reference of doc/netlist-form.md, 2 fingers of 4.99 / 0.5 um
+    g = Geometry("nfet_01v8_lvt", 0.5, 4.99, 2)
+    assert replicas.instance(g) == ("sky130_fd_pr__nfet_01v8_lvt w=4.99 l=0.5 nf=1 ad=0.72355 as=0.72355 pd=5.28 "
+                                    "ps=5.28 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=2 m=2")
+
+
+def test_old_form_draws_total_width_over_fingers():
+    old = _fields(replicas.instance(Geometry(P, 0.5, 5.0, 14, per_finger=False)))
+    assert (float(old["w"]), int(old["nf"]), float(old["l"]), int(old["mult"])) == (70.0, 14, 0.5, 1)
+    assert "m" not in old and "nrd" not in old
     # seven drain strips inside, eight source strips
-    assert float(device["ad"]) == pytest.approx(7 * 0.29 * 5.0)
-    assert float(device["as"]) == pytest.approx(8 * 0.29 * 5.0)
+    assert float(old["ad"]) == pytest.approx(7 * 0.29 * 5.0)
+    assert float(old["as"]) == pytest.approx(8 * 0.29 * 5.0)
+    assert float(old["pd"]) == pytest.approx(7 * 2 * 5.29)
+    assert float(old["ps"]) == pytest.approx(8 * 2 * 5.29)
+
+
+def test_geometry_of_four_fields_is_drawn_per_finger():
+    assert Geometry(P, 0.5, 5.0, 14).per_finger and TAIL.w == 70.0
+    with pytest.raises(DeviceError, match="per_finger"):
+        Geometry(P, 0.5, 5.0, 14, per_finger="no").check("tail")
 
 
 def test_pmos_drains_are_negative():
@@ -217,3 +240,15 @@ def test_review_replica_and_same_finger_replica(tmp_path):
     assert 0.78 <= got["narrow"][("tt", 27.0)].ratio <= 0.82
     assert 0.995 <= got["same"][("tt", 27.0)].ratio <= 1.005
     assert (tmp_path / "tt" / "replicas.sp").is_file() and not (tmp_path / "ss").exists()
+
+
+def test_replica_of_a_per_finger_pair_is_exact(tmp_path):
+    # the hand analysis' sink reference against its replica at one corner
+    n = "nfet_01v8_lvt"
+    point = ("ss", 125.0)
+    cases = [Case(name, Geometry(n, 0.5, 4.92, 104, new), Geometry(n, 0.5, 4.92, 8, new), 0.5e-6,
+                  {point: (0.135, 0.135)}) for name, new in (("per finger", True), ("old", False))]
+    got = replicas.run(kit.load(), tmp_path, cases)
+    assert got["per finger"][point].ratio == pytest.approx(1.0, abs=1e-4)
+    # The old form reads 1.0020 here, as the kit's corner shift takes each instance's total W.
+    assert abs(got["old"][point].ratio - 1.0) > 1e-3

@@ -554,11 +554,11 @@ C {devices/lab_pin.sym} 2120 30 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M_an_ref
 L=0.5
-W=4.65
+W=4.66
 nf=1
 mult=1
-ad=0.67425 as=0.67425
-pd=4.94 ps=4.94
+ad=0.6757 as=0.6757
+pd=4.95 ps=4.95
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt

@@ -178,7 +178,8 @@ class Sizing:
     devices: dict = field(default_factory=dict)
     boosters: dict = field(default_factory=dict)   # boosters_for() of the last pass
     error: float = CM_SYSTEMATIC                    # V, the output common-mode error of the last pass
-    load_j: float = 0.0                             # A/um of the boosters' PMOS loads
+    load_j: float = 0.0                             # A/um of the boosters' pull-ups
+    load_l: float = 0.5                             # um, the pull-ups' length
 
 
 def core(ip: float, ib: float, j: dict, i_an: float = 0.0) -> dict:
@@ -400,10 +401,8 @@ def size(curves: dict, avt: dict) -> Sizing:
         bst["boosters"]["An"] = replace(bst["boosters"]["An"], first=new_an)
         extra = {"M_an_cg": Device("M_an_cg", "An common-gate input", "nfet_01v8_lvt", 0.5, new_an, AN_CG_J)}
         t_slew = {p: settle_at(curves, devs, p, cs)[0].slew for p in POINTS}
-        load_j = load_density(curves, devs, b["v_source"], b["v_fold"])
-        if load_j is None:
-            raise AnalysisError("no density of the boosters' PMOS loads lets their outputs fit")
-        recovery = {p: step_at(curves, devs, bst, DRIVE, p, t_slew[p], b, load_j).recovery
+        load_l, load_j = pull_up(curves, devs, b)
+        recovery = {p: step_at(curves, devs, bst, DRIVE, p, t_slew[p], b, load_j, load_l).recovery
                     for p in POINTS}
         ap_in = Device("M_ap_in", "", "nfet_01v8_lvt", 0.5, bst["boosters"]["Ap"].first / 2, AP_IN_J)
         an_cg = fingered(extra["M_an_cg"])
@@ -422,7 +421,7 @@ def size(curves: dict, avt: dict) -> Sizing:
     devs["M_tail"] = replace(devs["M_tail"], density=search_tail(curves, devs, b["v_fold"]))
     devs = {n: fingered(d) for n, d in devs.items()}
     return Sizing(ip=ip, ib=devs["M_src"].current, cs=cs, i_an=i_an, devices=devs, boosters=bst, error=error,
-                  load_j=load_j)
+                  load_j=load_j, load_l=load_l)
 
 
 # POLES AND GAIN
@@ -612,13 +611,21 @@ def _vgs_at_vds(curves: dict, d: Device, point: tuple, vds: float) -> float:
     return float(np.interp(vds, [x for x, _ in pts], [y for _, y in pts]))
 
 
-def _strong(curves: dict, device: str, point: tuple, width: float, vdsat_other: float) -> float:
+def _strong(curves: dict, device: str, point: tuple, width: float, vdsat_other: float, l: float = 0.5) -> float:
     """The current of an output device driven to within Vdsat + 50 mV of the far rail (A)."""
-    return curves[(device, 0.5, point[0], point[1], "vds300")].at_vgs(VDD - vdsat_other - MARGIN).id * width
+    return curves[(device, l, point[0], point[1], "vds300")].at_vgs(VDD - vdsat_other - MARGIN).id * width
+
+
+def pull_up(curves: dict, devs: dict, bal: dict) -> tuple:
+    """(L, density) of the pull-up that holds both boosters' highest outputs, as boosters.pull_up_for picks it."""
+    from .boosters import pull_up_for
+    ranges = booster_ranges(curves, devs, bal["v_source"], bal["v_fold"])
+    up = pull_up_for(curves, {p: max(r["ap_out"], r["an_out"]) for p, r in ranges.items()})
+    return up.l, up.density
 
 
 def step_at(curves: dict, devs: dict, bst: dict, drive: Drive, point: tuple, t_slew: float, bal: dict,
-            load_j: float) -> Step:
+            load_j: float, load_l: float = 0.5) -> Step:
     """A 1 V differential step at one point: the pair steers its whole tail into one folding node."""
     ip, ib = devs["M_in"].current, devs["M_src"].current
     receive = receiving_current(ip, ib)
@@ -636,13 +643,13 @@ def step_at(curves: dict, devs: dict, bst: dict, drive: Drive, point: tuple, t_s
     high, low = bal["vcm"] + SWING, bal["vcm"] - SWING
     ap_move = (_vgs_at_vds(curves, cp, point, bal["v_source"] - high)
                - _vgs_at_vds(curves, cp, point, bal["v_source"] - low))
-    p_vdsat = curves[("pfet_01v8_lvt", 0.5, point[0], point[1], "vds150")].at_current(load_j).vdsat
+    p_vdsat = curves[("pfet_01v8_lvt", load_l, point[0], point[1], "vds150")].at_current(load_j).vdsat
     times = []
     for name, c_load in bst["loads"].items():
         b = bst["boosters"][name]
         i_out = b.output * drive.scale
         down = _strong(curves, "nfet_01v8_lvt", point, i_out / BOOSTER_J, p_vdsat) / c_load
-        up = (_strong(curves, "pfet_01v8_lvt", point, i_out / load_j, n_low - MARGIN) if name in drive.both_ways
+        up = (_strong(curves, "pfet_01v8_lvt", point, i_out / load_j, n_low - MARGIN, load_l) if name in drive.both_ways
               else i_out) / c_load
         if name == "An":
             # The receiving side falls fast and must come back up; the other side rises slowly while slewing.
@@ -676,12 +683,31 @@ def reference_spread(avt: dict, ap_in: Device | None, an_cg: Device | None) -> f
     return 3 * avt[an_cg.device] * math.sqrt(1 / a + 1 / (share * a))
 
 
+def reference_sigmas(curves: dict, devs: dict, avt: dict, sink_fingers: int | None = None,
+                     tail_fingers: int | None = None) -> dict:
+    """1 sigma of the output common mode (V) that the sink reference's and the tail replica's mismatch give at
+    each one's worst point. The sources carry I_sink - Ip - I_an, so either current's error reaches them
+    undivided and moves CMC by that error over the sources' gm."""
+    src, sink, tail = devs["M_src"], devs["M_sink"], devs["M_tail"]
+
+    def sigma(d, fingers):
+        area = d.finger * d.l if d.fingers else d.w * d.l
+        return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
+    out = {}
+    for name, d, fingers, current in (("sink reference", sink, sink_fingers or SINK_REFERENCE_FINGERS, sink.current),
+                                      ("tail replica", tail, tail_fingers or TAIL_REPLICA_FINGERS, tail.current / 2)):
+        out[name] = max(d.op(curves, p).gm_id * sigma(d, fingers) * current
+                        / (src.op(curves, p).gm_id * src.current) for p in POINTS)
+    return out
+
+
 def cm_error_term(curves: dict, devs: dict, avt: dict, ratio_errors: dict | None = None,
                   ap_sigma: float = 0.0, an_sigma: float = 0.0) -> float:
     """The output common-mode error taken off both stacks (V): the output_cm_error row's 20 mV, the worst
     current-ratio error reaching the sources (as epsilon / (gm/Id) of the sources), and 3 sigma of the
     VBIAS_CM replica's mismatch, of Ap's offset through the sources' gm/gds, and of An's offset through the
-    sinks' gm/gds, each at its worst point."""
+    sinks' gm/gds, each at its worst point. reference_sigmas() gives the sink reference's and the tail
+    replica's, which this sizing does not take yet."""
     src, sink = devs["M_src"], devs["M_sink"]
     finger_area = (src.w / src.fingers if src.fingers else FINGER_MAX) * src.l
     sigma = cm_sigma(devs, avt, CM_REPLICA_FINGERS * finger_area)
@@ -737,9 +763,29 @@ def outside(rows: dict) -> list:
 
 # CURRENT
 
-def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | None = None) -> dict:
+def current_shift(curves: dict, devs: dict, avt: dict, an_spread: float, sink_fingers: int | None = None) -> dict:
+    """3 sigma of the VDD current's shift at each point (A). The sources carry the sinks' error, so the sink
+    reference's ratio error reaches VDD. An's reference at its spread moves both folding nodes, and the
+    sinks' and the pair's output conductance turn that into current that the sources carry too. The tail
+    replica's error only moves current between the tail and the sources."""
+    sink, pair = devs["M_sink"], devs["M_in"]
+    area = sink.finger * sink.l if sink.fingers else sink.w * sink.l
+    sigma_vth = avt[sink.device] * math.sqrt(1 / ((sink_fingers or SINK_REFERENCE_FINGERS) * area)
+                                             + 1 / (sink.w * sink.l))
+    out = {}
+    for p in POINTS:
+        o_s, o_i = sink.op(curves, p), pair.op(curves, p)
+        ratio = 2 * 3 * o_s.gm_id * sigma_vth * sink.current
+        gds = o_s.gm_id * sink.current / o_s.gm_gds + o_i.gm_id * pair.current / o_i.gm_gds
+        fold = 2 * gds * an_spread
+        out[p] = math.hypot(ratio, fold)
+    return out
+
+
+def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | None = None,
+               shift: dict | None = None) -> dict:
     """Current from VDD plus IREF at the worst point: replica-biased core and bias, plain-mirrored boosters
-    and targets."""
+    and targets, and the references' 3-sigma shift at its worst point."""
     drive = drive or DRIVE
     drift = {}
     for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
@@ -756,6 +802,8 @@ def allocation(curves: dict, s: Sizing, bst: dict, bias: list, drive: Drive | No
         rows.append(("An", "level shifters of the pull-up, two", 2 * boosters["An"].output * drive.scale, True))
     rows += [("bias", role, i, False) for role, i in bias]
     rows.append(("IREF", "reference input", IREF, False))
+    if shift:
+        rows.append(("core", "references' 3-sigma shift", max(shift.values()), False))
     return {"rows": rows, "drift": drift, **tally(rows, drift)}
 
 
@@ -874,11 +922,11 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
         Device("M_ap_tail", "Ap input pair tail", n, 0.5, ap.first, BOOSTER_J, block="Ap"),
         Device("M_ap_load", "Ap first-stage load", p, 0.5, ap.first / 2, BOOSTER_J, count=4, block="Ap"),
         Device("M_ap_out", "Ap output stage", n, 0.5, ap.output * drive.scale, BOOSTER_J, block="Ap"),
-        Device("M_ap_out_load", "Ap output load", p, 0.5, ap.output * drive.scale, load_j, block="Ap"),
+        Device("M_ap_out_load", "Ap output load", p, s.load_l, ap.output * drive.scale, load_j, block="Ap"),
         Device("M_an_cg", "An common-gate input", n, 0.5, an.first, AN_CG_J, block="An"),
         Device("M_an_cg_load", "An common-gate load", p, 0.5, an.first, AN_LOAD_J, block="An"),
         Device("M_an_out", "An output stage", n, 0.5, an.output * drive.scale, BOOSTER_J, block="An"),
-        Device("M_an_out_load", "An output load", p, 0.5, an.output * drive.scale, load_j, block="An"))]
+        Device("M_an_out_load", "An output load", p, s.load_l, an.output * drive.scale, load_j, block="An"))]
     by = {**devs, **{d.name: d for d in rows}}
 
     # one tail finger, and the pair part in the whole number of its fingers nearest that current
@@ -889,7 +937,7 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     rows += [tail_ref, pair_ref]
 
     sink = devs["M_sink"]
-    rows.append(replica("M_sink_ref", "sink reference", sink, _whole(SINK_REFERENCE / (sink.current / sink.fingers))))
+    rows.append(replica("M_sink_ref", "sink reference", sink, SINK_REFERENCE_FINGERS))
 
     src, casc = devs["M_src"], devs["M_casc_p"]
     cm = replica("M_cm_src", "VBIAS_CM replica, source", src, CM_REPLICA_FINGERS)
@@ -907,7 +955,8 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     return rows
 
 
-SINK_REFERENCE = 5e-6     # A, about what the sink reference carries
+SINK_REFERENCE_FINGERS = 2
+TAIL_REPLICA_FINGERS = 1
 # The devices that take a bias branch's current from VDD. The sink reference and An's reference are fed by
 # PMOS mirror outputs, which stand for them here.
 BRANCHES = ("M_tail_ref", "M_cm_src", "M_an_load_ref", "M_clamp", "M_pref", "M_p_sink_ref", "M_p_an_ref",
@@ -925,6 +974,7 @@ MIRROR_L = 4.0            # um, long enough that the IREF mirrors hold a few per
 MIRROR_FINGER = {"nfet_01v8_lvt": 4.99, "pfet_01v8_lvt": 4.96}
 IREF_FINGERS = 8          # fingers of the IREF input diode, so one mirror finger carries IREF / 8
 FOLLOWER_FINGERS = 6      # pair fingers of VINCM's follower, at about 1% of the pair's density
+AN_REFERENCE_UNITS = 2    # IREF / 8 units of the sink reference's current that pass An's reference
 GENERATOR = {"nfet_01v8_lvt": (1.0, 0.5, 4), "pfet_01v8_lvt": (1.0, 0.35, 2)}   # um, um, mirror fingers
 
 
@@ -953,8 +1003,9 @@ def bias_network(s: Sizing) -> list:
         mirror("M_iref", "IREF input diode", n, IREF_FINGERS),
         mirror("M_feed", "feed of the PMOS master", n, IREF_FINGERS),
         mirror("M_pref", "PMOS master diode", p, IREF_FINGERS),
-        mirror("M_p_sink_ref", "sink reference's current", p, 2),
-        mirror("M_p_an_ref", "An reference's current", p, 2),
+        mirror("M_p_sink_ref", "sink reference's current", p,
+               _whole(SINK_REFERENCE_FINGERS * sink_unit / unit) - AN_REFERENCE_UNITS),
+        mirror("M_p_an_ref", "An reference's current", p, AN_REFERENCE_UNITS),
         mirror("M_p_tail_cg", "tail loop's load", p, 1),
         mirror("M_p_cm_ref", "VBIAS_CM loop's reference current", p, 4),
         mirror("M_p_incm", "VINCM level shift's current", p, 3),

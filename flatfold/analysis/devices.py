@@ -13,7 +13,7 @@ from .. import kit as kitmod
 from .sections import SECTIONS
 
 TEMPS = (-40.0, 27.0, 125.0)
-LENGTHS = {"nfet_01v8_lvt": (0.35, 0.5), "pfet_01v8_lvt": (0.35, 0.5), "nfet_03v3_nvt": (0.5,)}
+LENGTHS = {"nfet_01v8_lvt": (0.35, 0.5, 1.0), "pfet_01v8_lvt": (0.35, 0.5, 0.75, 1.0), "nfet_03v3_nvt": (0.5,)}
 POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1, "nfet_03v3_nvt": 1}
 MODES = ("vds150", "vds300", "vds450", "diode")   # |Vds| 0.15, 0.3 and 0.45 V, and drain on gate
 VGS = (-0.5, 1.26, 0.005)              # sweep of |Vgs|, V
@@ -87,12 +87,17 @@ class Curve:
 
 # DECK
 
+def by_finger(device: str, finger: float, l: float, count: int) -> str:
+    """The model call of `count` fingers as the schematic draws them, one finger with shared strips, times count."""
+    area = STRIP / 2 * finger
+    edge = finger + STRIP
+    # The kit's mult only scales the mismatch, so m repeats it to carry the current of every finger.
+    return (f"sky130_fd_pr__{device} w={finger:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={edge:g} ps={edge:g} "
+            f"nrd=0 nrs=0 sa=0 sb=0 sd=0 mult={count} m={count}")
+
+
 def _instance(device: str, l: float) -> str:
-    w = FINGER_W * FINGERS
-    drain = STRIP * FINGER_W                     # one strip between the two fingers
-    source = 2 * STRIP * FINGER_W                # the two outer strips
-    return (f"sky130_fd_pr__{device} w={w:g} l={l:g} nf={FINGERS} ad={drain:g} as={source:g} "
-            f"pd={2 * (FINGER_W + STRIP):g} ps={4 * (FINGER_W + STRIP):g} mult=1")
+    return by_finger(device, FINGER_W, l, FINGERS)
 
 
 def _name(device: str, l: float, mode: str) -> str:

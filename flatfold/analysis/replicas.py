@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit as kitmod
-from .devices import POLARITY, STRIP, DeviceError, ngspice
+from .devices import POLARITY, STRIP, DeviceError, by_finger, ngspice
 from .sections import SECTIONS
 
 VG = (-0.3, 1.8, 0.004)     # sweep of the gate magnitude, V
@@ -24,6 +24,7 @@ class Geometry:
     l: float
     finger: float
     fingers: int
+    per_finger: bool = True     # each finger an instance as in the schematic, else total W over nf
 
     @property
     def w(self) -> float:
@@ -36,6 +37,8 @@ class Geometry:
             raise DeviceError(f"{where}: l {self.l:g} and finger {self.finger:g} um must be positive")
         if not isinstance(self.fingers, int) or self.fingers < 1:
             raise DeviceError(f"{where}: {self.fingers!r} fingers, not a whole number of at least 1")
+        if not isinstance(self.per_finger, bool):
+            raise DeviceError(f"{where}: per_finger {self.per_finger!r} is not True or False")
 
 
 @dataclass(frozen=True, eq=False)
@@ -136,7 +139,14 @@ def compare(device: Sweep, replica: Sweep, density: float, where: str) -> Result
 # DECK
 
 def instance(g: Geometry) -> str:
-    """The model call of one geometry, strips of STRIP um shared between fingers, drains inside."""
+    """The model call of one geometry, strips of STRIP um shared between fingers."""
+    if g.per_finger:
+        return by_finger(g.device, g.finger, g.l, g.fingers)
+    return _total(g)
+
+
+def _total(g: Geometry) -> str:
+    """The old call of total W over nf, drains inside, whose corner shift takes the total W."""
     drains = (g.fingers + 1) // 2
     sources = g.fingers + 1 - drains
     strip = STRIP * g.finger

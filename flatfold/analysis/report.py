@@ -8,7 +8,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from .. import kit as kitmod
-from . import design, devices, equations, replicas, sections
+from . import boosters, design, devices, equations, replicas, sections
 from .design import POINTS
 
 REFERENCE = {"bits": 14, "rate": 50e6, "span": 2.0, "peak": 1.0, "a0_db": 84.3, "gbw": 257e6}
@@ -49,10 +49,15 @@ def cases(s: design.Sizing, rows: list, bal: dict, window: dict, v_incm: dict, c
     narrow = replicas.Case("narrow tail replica", replicas.Geometry("pfet_01v8_lvt", 0.5, 5.0, 14),
                            replicas.Geometry("pfet_01v8_lvt", 0.5, 1.75, 2), 3e-6,
                            {p: (NARROW_VSD, NARROW_VSD) for p in POINTS})
+    def total_w(c, name):
+        return replicas.Case(name, replace(c.device, per_finger=False), replace(c.replica, per_finger=False),
+                             c.density, c.bias)
+    tail = case("tail replica", "M_tail", "M_tail_ref", {p: (v, v) for p, v in tail_vsd.items()})
+    sink = case("sink reference", "M_sink", "M_sink_ref", {p: (bal["v_fold"], bal["v_fold"]) for p in POINTS})
     return [
-        narrow,
-        case("tail replica", "M_tail", "M_tail_ref", {p: (v, v) for p, v in tail_vsd.items()}),
-        case("sink reference", "M_sink", "M_sink_ref", {p: (bal["v_fold"], bal["v_fold"]) for p in POINTS}),
+        narrow, total_w(tail, "tail replica, total W"), total_w(sink, "sink reference, total W"),
+        tail,
+        sink,
         case("VBIAS_CM replica", "M_src", "M_cm_src", {k: (v, v) for k, v in source.items()}),
         case("VBIAS_CM diode replica", "M_src", "M_cm_src", {k: (v, replicas.DIODE) for k, v in source.items()}),
         case("An reference", "M_an_cg", "M_an_ref",
@@ -63,6 +68,7 @@ def cases(s: design.Sizing, rows: list, bal: dict, window: dict, v_incm: dict, c
 
 
 NARROW_VSD = 0.5      # V, both drains of the review's narrow tail replica
+REFERENCE_TRIAL = 8   # sink-reference fingers that the references' mismatch is shown at beside the sizing's
 
 
 def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
@@ -105,7 +111,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     refs = design.references(curves, devs, bal, spread, systematic)
 
     settle = {p: design.settle_at(curves, devs, p, s.cs)[0] for p in POINTS}
-    steps = {p: design.step_at(curves, devs, bst, design.DRIVE, p, settle[p].slew, bal, s.load_j)
+    steps = {p: design.step_at(curves, devs, bst, design.DRIVE, p, settle[p].slew, bal, s.load_j, s.load_l)
              for p in POINTS}
     options = {o.name: option(curves, s, o, bal) for o in design.OPTIONS}
     pole = {p: design.poles(curves, full, p, s.cs) for p in POINTS}
@@ -115,12 +121,18 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     speed = design.booster_speed(curves)
     windows = {p: equations.window(x["ugf"], x["beta"], bst["w_booster"] * speed[p], x["fold"])
                for p, x in pole.items()}
-    alloc = design.allocation(curves, s, bst, design.bias_branches(support))
-    load_j = design.load_density(curves, devs, bal["v_source"], bal["v_fold"])
-    if load_j is None or load_j < s.load_j:
-        raise equations.AnalysisError(f"the boosters' PMOS loads do not fit at {s.load_j * 1e6:g} uA/um once "
-                                      "the replicas' ratio errors are in the headroom")
-    for d in [*devs.values(), *support]:
+    shift = design.current_shift(curves, devs, avt, spread["bottom"])
+    mismatch_rows = {n: (design.reference_sigmas(curves, devs, avt, n),
+                         max(design.current_shift(curves, devs, avt, spread["bottom"], n).values()))
+                     for n in (design.SINK_REFERENCE_FINGERS, REFERENCE_TRIAL)}
+    alloc = design.allocation(curves, s, bst, design.bias_branches(support), shift=shift)
+    load_l, load_j = design.pull_up(curves, devs, bal)
+    if (load_l, load_j) != (s.load_l, s.load_j):
+        raise equations.AnalysisError(f"the boosters' pull-ups move from L {s.load_l:g} um at {s.load_j * 1e6:g} "
+                                      f"uA/um to L {load_l:g} um at {load_j * 1e6:g} uA/um once the replicas' "
+                                      "ratio errors are in the headroom")
+    study = boosters.study(curves, devs, s.cs, bal["v_source"], bal["v_fold"])
+    for d in [*devs.values(), *support, *(d for x in study["found"].values() for d in x["booster"].devices)]:
         k.check_drawn(d.device, d.finger, d.l)
     return {"curves": curves, "labels": labels, "header": said, "avt": avt, "sizing": s, "balance": bal,
             "window": rows, "vincm": vin, "v_incm": v_incm, "sims": sims, "ratio": ratio, "cm": cm,
@@ -129,7 +141,8 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
             "boosters": design.booster_ranges(curves, devs, bal["v_source"], bal["v_fold"]),
             "settle": settle, "steps": steps, "options": options, "poles": pole, "noise": noise,
             "gain": gains, "dc_gain": dc_gains, "bst": bst, "windows": windows, "allocation": alloc, "load_j": load_j,
-            "support": support, "full": full}
+            "support": support, "full": full, "study": study,
+            "mismatch": mismatch_rows}
 
 
 def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict) -> dict:
@@ -144,9 +157,10 @@ def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict) -> di
     rows = {}
     for p in POINTS:
         t = design.settle_at(curves, devs, p, s.cs)[0]
-        st = design.step_at(curves, devs, bst, drive, p, t.slew, bal, s.load_j)
+        st = design.step_at(curves, devs, bst, drive, p, t.slew, bal, s.load_j, s.load_l)
         rows[p] = (st, t.total + st.recovery)
-    trial = design.Sizing(ip=s.ip, ib=ib, cs=s.cs, i_an=s.i_an, devices=devs, boosters=bst, load_j=s.load_j)
+    trial = design.Sizing(ip=s.ip, ib=ib, cs=s.cs, i_an=s.i_an, devices=devs, boosters=bst, load_j=s.load_j,
+                          load_l=s.load_l)
     alloc = design.allocation(curves, trial, bst, design.bias_branches(
         [*design.support(trial, bst, drive), *design.bias_network(trial)]), drive)
     settles = not any(st.cut for st, _ in rows.values()) and design.in_time(max(t for _, t in rows.values()))
@@ -298,8 +312,8 @@ def render(r: dict, run: str) -> str:
           f"{s.i_an * 1e6:.2f} uA into each folding node, and Cs = {s.cs * 1e12:.2f} pF a side. Each sink carries "
           f"Ip + Ib + I_an = {devs['M_sink'].current * 1e6:.2f} uA, and the folding node leaves the NMOS cascode "
           f"{design.fold_balance(devs, s.i_an) * 1e6:.2f} uA, its own Ib. Booster devices are at "
-          f"{design.BOOSTER_J * 1e6:g} uA/um and their PMOS loads at {s.load_j * 1e6:g} uA/um, the highest "
-          f"density at which the boosters' outputs fit. Ap's input pair is at {design.AP_IN_J * 1e6:g} uA/um and "
+          f"{design.BOOSTER_J * 1e6:g} uA/um and their pull-ups at L {s.load_l:g} um and {s.load_j * 1e6:g} "
+          "uA/um, as the section on the boosters' inner nodes chooses them. Ap's input pair is at {design.AP_IN_J * 1e6:g} uA/um and "
           f"An's common-gate input at {design.AN_CG_J * 1e6:g} uA/um, for their offsets.", "",
           f"The pair's gate area sets its offset. {r['avt']['pfet_01v8_lvt'] * 1e3:.2f} mV um over the root of "
           f"{devs['M_in'].w * devs['M_in'].l:.1f} um2, for the two sides, is "
@@ -318,10 +332,13 @@ def render(r: dict, run: str) -> str:
           f"against the tail's 14 x 5 um at L 0.5 um, both drains at {NARROW_VSD:g} V, gives the tail "
           f"{narrow[('tt', 27.0)]:.3f} of its current at {_pt(('tt', 27.0))}, and {nlo:.3f} (at {_pt(nlo_p)}) to "
           f"{nhi:.3f} (at {_pt(nhi_p)}) over the points.", "",
-          "A replica of the same finger is exact at tt but not at the other sections. The kit's corner shift of "
-          "the threshold scales with the instance's total width, not its width per finger, so a replica of a few "
-          "fingers takes another shift than its device of many. The ratios of the sizing's replicas:", ""]
-    names = ("tail replica", "sink reference", "VBIAS_CM replica", "An common-gate load")
+          "We draw every device one instance a finger, as the schematic and the layout's extraction hold it. "
+          "The kit's corner shift of the threshold takes the instance's own width, so a replica of the same "
+          "finger takes the same shift as its device. Drawn as total W over nf, as this analysis drew them "
+          "before, a replica of a few fingers takes another shift than its device of many. The ratios of the "
+          "sizing's replicas, with the tail replica and the sink reference also drawn that old way:", ""]
+    names = ("tail replica", "tail replica, total W", "sink reference", "sink reference, total W",
+             "VBIAS_CM replica", "An common-gate load")
     rows = []
     for p in POINTS:
         key = {"VBIAS_CM replica": (*p, f"{design.VDD:.2f}")}
@@ -536,13 +553,17 @@ def render(r: dict, run: str) -> str:
             ("An common-gate input, nfet_01v8_lvt, drain margin", f"{_mv(cg[0])} mV at {_pt(cg[1])}",
              f"{_mv(cg[2])} mV")]
     L += _table(["node or device", "lowest", "highest"], rows)
-    L += [f"- The boosters' PMOS loads fit at up to {r['load_j'] * 1e6:g} uA/um, and we use {s.load_j * 1e6:g}.",
+    L += [f"- The boosters' pull-ups run at L {s.load_l:g} um and {s.load_j * 1e6:g} uA/um, as the next section "
+          "chooses them.",
           "- Ap's NMOS input pair " + ("fits." if ap_pair[0] >= 0 else "is short."),
           "- An sensing the folding node at a gate needs nfet_03v3_nvt. nfet_01v8_lvt is "
           + ("short" if lvt[0] < 0 else "not short") + " and nfet_03v3_nvt " + ("fits." if nvt[0] >= 0 else "is short too."),
           "- An's common-gate input with nfet_01v8_lvt " + ("fits" if cg[0] >= 0 else "is short")
           + " (its drain feeds a common-source nfet_01v8_lvt)."
           + (" Headroom forces nfet_03v3_nvt only on a gate-sensing input." if cg[0] >= 0 else ""), ""]
+
+    L += inner_nodes(r["study"])
+    L += reference_mismatch(r)
 
     # CURRENT
     a = r["allocation"]
@@ -648,6 +669,106 @@ def render(r: dict, run: str) -> str:
              f"{equations.db(r['gain'][p]['a0']):.1f}") for p in POINTS]
     L += _table(["section", "T (C)", "DC point, cascodes at 0.45 V (dB)", "full scale, 0.15 V (dB)"], rows)
     return "\n".join(L)
+
+
+def inner_nodes(st: dict) -> list:
+    """The boosters' inner nodes and class-AB output stages, as the study of boosters.study() finds them."""
+    found = st["found"]
+    L = ["## Boosters' inner nodes and output stages", "",
+         "Each booster is two stages. The first stage drives node X, which carries the pull-down's gate and a "
+         "diode that copies the pull-down at its finger and density. The diode's share of the first stage's "
+         "current sets the stage's gain, and the pull-down's quiescent current is its width ratio to the diode. "
+         "A floating driver of an NMOS and a PMOS device carries X's swing to the pull-up's gate, node W. Ap's "
+         "first stage is its NMOS pair into a PMOS mirror, and An's is its common-gate device into a PMOS load.", "",
+         "We count every gate and drain on X and on W, and "
+         f"{boosters.INNER_WIRE * 1e15:g} fF of wiring on each. At every point each booster must reach "
+         f"{design.WINDOW_LOW:g} times beta w_u, keep both inner poles at {boosters.POLE_OVER:g} times its own "
+         f"unity-gain frequency or more, and gain {st['need_gain']:.1f} dB or more at full-scale output, what the "
+         f"{boosters.ROWS_GAIN_DB:g} dB rows ask over the unboosted core's least gain (at {_pt(st['core_point'])}). "
+         "A booster's score is its least margin over these three at its worst point, 1 or more where it meets "
+         "all. Where none meets all, we take the least current within "
+         f"{(1 - boosters.NEAR) * 100:g}% of the best score found.", "",
+         "Each pull-up is the length and density of least gate capacitance per ampere that runs at "
+         f"{boosters.LEAK_GUARD:g} times its off-state leakage or more and keeps its Vdsat "
+         f"{boosters.PULL_UP_MARGIN * 1e3:g} mV under VDD less the booster's highest output.", ""]
+    rows = []
+    for name, x in found.items():
+        u = x["booster"].pull_up
+        rows.append((name, f"{u.l:g}", f"{u.density * 1e6:.2f}", f"{u.leak * 1e6:.3f} at {_pt(u.leak_point)}",
+                     f"{max(x['highest'].values()):.3f}", f"{_mv(u.headroom)} at {_pt(u.headroom_point)}"))
+    L += _table(["booster", "pull-up L (um)", "density (uA/um)", "leakage floor (uA/um)", "highest output (V)",
+                 "headroom over Vdsat + margin (mV)"], rows)
+    rows = []
+    for name, x in found.items():
+        b = x["booster"]
+        dn = next(d for d in b.devices if d.name.endswith("_dn"))
+        peak = {p: v for p, v in b.peak.items()}
+        pd_point, pd = design.worst({p: v[0] for p, v in peak.items()}, min)
+        pu_point, pu = design.worst({p: v[1] for p, v in peak.items()}, min)
+        rows.append((name, f"{b.iq * 1e6:.1f}", f"{dn.l:g}", f"{b.input * 1e6:.2f}", f"{b.input_density * 1e6:.2f}",
+                     f"{b.ratio:.2f}", f"{b.driver * 1e6:.2f}", f"{b.first * 1e6:.1f}", f"{b.total * 1e6:.1f}",
+                     f"{pd * 1e6:.0f} / {pu * 1e6:.0f}", f"{x['score']:.2f}"))
+    L += _table(["booster", "quiescent (uA)", "pull-down L (um)", "input device (uA)", "input density (uA/um)",
+                 "X diode ratio", "driver (uA)", "first stage (uA)", "total, one booster (uA)",
+                 "least peak, down / up (uA)", "score"], rows)
+    rows = []
+    for p in POINTS:
+        row = [p[0], f"{p[1]:g}", f"{st['need'][p] / 1e6:.0f}"]
+        for name in found:
+            b = found[name]["booster"]
+            row += [f"{b.ugf[p] / 1e6:.0f}", f"{b.poles[p]['X'] / 1e6:.0f}", f"{b.poles[p]['W'] / 1e6:.0f}",
+                    f"{b.gain_db[p]:.1f}"]
+        rows.append(tuple(row))
+    L += _table(["section", "T (C)", "need (MHz)", *[f"{n} {what}" for n in found for what in
+                 ("ugf (MHz)", "X (MHz)", "W (MHz)", "gain (dB)")]], rows)
+    short = {n: x for n, x in found.items() if x["score"] < 1}
+    if not short:
+        L += ["Both boosters meet every rule at every point.", ""]
+        return L
+    for name, x in short.items():
+        b = x["booster"]
+        ugf = design.worst({p: b.ugf[p] / st["need"][p] for p in POINTS}, min)
+        px = design.worst({p: b.poles[p]["X"] / b.ugf[p] for p in POINTS}, min)
+        pw = design.worst({p: b.poles[p]["W"] / b.ugf[p] for p in POINTS}, min)
+        g = design.worst(b.gain_db, min)
+        L += [f"- {name} falls short, score {x['score']:.2f}. Its unity-gain frequency reaches {ugf[1]:.2f} of "
+              f"its need at {_pt(ugf[0])}, X's pole {px[1]:.2f} and W's {pw[1]:.2f} times its unity-gain frequency "
+              f"(at {_pt(px[0])} and {_pt(pw[0])}), and its gain {g[1]:.1f} dB at {_pt(g[0])}."]
+    L += ["", "Within the search (quiescent currents up to "
+          f"{boosters.QUIESCENT[-1] * 1e6:g} uA, input and driver currents up to {boosters.CURRENT_CAP * 1e6:g} uA, "
+          "pull-downs at L " + " and ".join(f"{x:g}" for x in boosters.PULL_DOWN_LENGTHS) + " um) no booster of "
+          "this topology meets the three rules at once. X carries the first stage's own drains and the diode, and "
+          "their gds sets the stage's gain, so X's pole over the booster's unity-gain frequency rises ever more "
+          "slowly with current. The boosters' currents above are the study's, not a sizing, and the current "
+          "allocation below keeps the sizing's booster rows. The boosters issue decides the topology.", ""]
+    return L
+
+
+def reference_mismatch(r: dict) -> list:
+    """The sink reference's and the tail replica's mismatch, in the output common mode and in the current."""
+    rows = []
+    for fingers, (sigmas, shift) in r["mismatch"].items():
+        total = 3 * math.hypot(*sigmas.values())
+        rows.append((f"{fingers}", f"{design.TAIL_REPLICA_FINGERS}", f"{sigmas['sink reference'] * 1e3:.1f}",
+                     f"{sigmas['tail replica'] * 1e3:.1f}", f"{total * 1e3:.1f}", f"{shift * 1e6:.1f}"))
+    L = ["## The references' mismatch", "",
+         "The sources carry I_sink - Ip - I_an, so an error in the sink reference's or the tail replica's ratio "
+         "reaches the sources undivided, and CMC moves by it over the sources' gm. We take each ratio's sigma "
+         "from the kit's threshold mismatch coefficient over the reference's and its device's gate areas, times "
+         "gm/Id at the worst point. The sinks' error also reaches VDD, and An's reference at its 3-sigma spread "
+         "moves both folding nodes, whose sinks and pair turn it into current through their output conductance. "
+         "Together these are the current row's reference-driven shift.", ""]
+    L += _table(["sink reference fingers", "tail replica fingers", "sink reference, 1 sigma (mV)",
+                 "tail replica, 1 sigma (mV)", "both at 3 sigma (mV)", "current shift, 3 sigma (uA)"], rows)
+    now, trial = r["mismatch"][design.SINK_REFERENCE_FINGERS], r["mismatch"][REFERENCE_TRIAL]
+    L += [f"At the sizing's {design.SINK_REFERENCE_FINGERS} sink-reference fingers the two references alone move "
+          f"the output common mode by {3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, against the "
+          "20 mV of output_cm_mismatch, and the error term of the headroom table does not take them yet. "
+          f"{REFERENCE_TRIAL} fingers give {3 * math.hypot(*trial[0].values()) * 1e3:.1f} mV, "
+          + ("inside" if 3 * math.hypot(*trial[0].values()) < 0.020 else "still outside")
+          + " the row, at the cost of their current. The schematic and the error term follow when the sizing "
+          "takes them.", ""]
+    return L
 
 
 CHECK_POINT = ("ss", 125.0)   # where the core's AC simulation checks the phase margin

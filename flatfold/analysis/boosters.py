@@ -1,0 +1,294 @@
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from .design import (AN_LOAD_J, BOOSTER_J, MARGIN, POINTS, VDD, WINDOW_LOW, Device, booster_ranges, fingered,
+                     gain, microvolts, poles, worst)
+from .devices import DeviceError
+from .equations import AnalysisError
+
+POLE_OVER = 1.5       # least pole of a booster's inner node over the booster's unity-gain frequency
+LEAK_GUARD = 3.0      # least quiescent density of a pull-up over its off-state leakage density
+# V of a pull-up's Vds over its Vdsat at the booster's highest output. Half the stacks' MARGIN: Ap's output
+# comes within 0.13 V of VDD at fs 125 C, and the booster's full-scale gain at every point covers what the
+# pull-up's lower output resistance costs there.
+PULL_UP_MARGIN = 0.025
+INNER_WIRE = 5e-15    # F on each inner node beside its devices, until extraction gives it
+PULL_DOWN_J = 1e-6    # A/um of the pull-downs and of the diodes that copy them
+PULL_DOWN_LENGTHS = (0.5, 1.0)
+DRIVER_J = 0.5e-6     # A/um of the pull-up drivers
+AP_LOAD_J = 0.5e-6    # A/um of Ap's first-stage PMOS mirror
+INPUT_DENSITIES = (0.25e-6, 0.5e-6, 1e-6, 2e-6)       # A/um tried for Ap's input pair
+PULL_UP_LENGTHS = (0.5, 0.75, 1.0)
+PULL_UP_DENSITIES = tuple(x * 0.01e-6 for x in range(2, 101))
+QUIESCENT = tuple(x * 1e-6 for x in (1, 1.5, 2, 3, 4, 6, 8))   # A
+RATIOS = (0.02, 0.05, 0.1, 0.2, 0.3, 0.5, 0.7)              # X diode's current over the input device's
+
+
+@dataclass(frozen=True)
+class PullUp:
+    l: float
+    density: float        # A/um at the quiescent current
+    leak: float           # A/um at Vsg = 0, at its worst point
+    leak_point: tuple
+    headroom: float       # V over Vdsat + PULL_UP_MARGIN at the booster's highest output, least over the points
+    headroom_point: tuple
+
+
+@dataclass(frozen=True)
+class Booster:
+    """A two-stage booster. The first stage drives node X, which carries the pull-down's gate and a diode that
+    copies the pull-down and sets the quiescent current; a floating driver carries X's swing to the pull-up's
+    gate, node W."""
+    name: str
+    c_load: dict          # point -> F, the cascode gate
+    input: float          # A, each input device: Ap's pair device, An's common-gate device
+    input_density: float  # A/um
+    ratio: float          # the X diode's current over the input device's
+    iq: float             # A, quiescent current of the output stage
+    driver: float         # A, the pull-up driver's current
+    pull_up: PullUp
+    devices: tuple        # Device rows of one booster, count = devices of the name in one booster
+    ugf: dict             # point -> Hz
+    poles: dict           # point -> {"X": Hz, "W": Hz}
+    gain_db: dict         # point -> dB at full-scale output
+    peak: dict            # point -> (pull-down, pull-up) A with the gate driven to its limit
+
+    @property
+    def first(self) -> float:
+        """The first stage's current from VDD: both sides of Ap's pair, or An's load (input and diode)."""
+        return 2 * self.input if self.name == "Ap" else self.input * (1 + self.ratio)
+
+    @property
+    def replica(self) -> float:
+        return sum(d.current * d.count for d in self.devices if d.copies and d.name.endswith("_ref"))
+
+    @property
+    def total(self) -> float:
+        return self.first + self.iq + self.driver + self.replica
+
+
+def leakage(curves: dict, device: str, l: float) -> tuple:
+    """The worst point's off-state drain current per um, gate on source, |Vds| 0.3 V."""
+    return worst({p: curves[(device, l, p[0], p[1], "vds300")].at_vgs(0.0).id for p in POINTS})
+
+
+def pull_up_for(curves: dict, highest: dict) -> PullUp:
+    """The pull-up with the least gate capacitance per ampere at its worst point whose quiescent density is
+    LEAK_GUARD times its off-state leakage and whose Vdsat keeps PULL_UP_MARGIN below VDD less the booster's
+    highest output at each point. Where none keeps that margin, the one that comes nearest, whose negative
+    headroom the analysis shows."""
+    fits, near = None, None
+    for l in PULL_UP_LENGTHS:
+        leak_point, leak = leakage(curves, "pfet_01v8_lvt", l)
+        for j in PULL_UP_DENSITIES:
+            if round(j * 1e12) < round(LEAK_GUARD * leak * 1e12):
+                continue
+            ops = {p: curves[("pfet_01v8_lvt", l, p[0], p[1], "vds150")].at_current(j) for p in POINTS}
+            room_point, room = worst({p: VDD - highest[p] - ops[p].vdsat - PULL_UP_MARGIN for p in POINTS}, min)
+            up = PullUp(l, j, leak, leak_point, room, room_point)
+            cost = max(o.cgg for o in ops.values()) / j
+            if microvolts(room) >= 0 and (fits is None or cost < fits[0]):
+                fits = (cost, up)
+            if near is None or room > near.headroom:
+                near = up
+    if fits is None and near is None:
+        raise AnalysisError("no pull-up length and density holds three times its leakage")
+    return fits[1] if fits else near
+
+
+def guarded(curves: dict, pull_up: PullUp) -> bool:
+    """A pull-up's quiescent density against LEAK_GUARD times its off-state leakage, in whole pA/um."""
+    _, leak = leakage(curves, "pfet_01v8_lvt", pull_up.l)
+    return round(pull_up.density * 1e12) >= round(LEAK_GUARD * leak * 1e12)
+
+
+def pole_over(pole: float, ugf: float) -> bool:
+    """An inner node's pole at POLE_OVER times the booster's unity-gain frequency or more, in whole kHz."""
+    return round(pole / 1e3) >= round(POLE_OVER * ugf / 1e3)
+
+
+def _devices(name: str, input_current: float, input_density: float, ratio: float, iq: float, driver: float,
+             pull_up: PullUp, l_down: float) -> dict:
+    n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
+    block = {"block": name}
+    if name == "Ap":
+        rows = [Device("M_ap_in", "Ap input pair", n, 0.5, input_current, input_density, count=2, **block),
+                Device("M_ap_tail", "Ap input pair tail", n, 0.5, 2 * input_current, BOOSTER_J, count=1, **block),
+                Device("M_ap_load", "Ap first-stage mirror", p, 0.5, input_current, AP_LOAD_J, count=2,
+                       mode="vds450", **block),
+                Device("M_ap_sink", "Ap node X sink", n, 0.5, (1 - ratio) * input_current, BOOSTER_J, count=1,
+                       mode="vds450", **block)]
+    else:
+        rows = [Device("M_an_cg", "An common-gate input", n, 0.5, input_current, input_density, count=1,
+                       mode="vds300", **block),
+                Device("M_an_cg_load", "An common-gate load", p, 0.5, (1 + ratio) * input_current, AN_LOAD_J,
+                       count=1, mode="vds450", **block)]
+    tag = name.lower()
+    rows += [Device(f"M_{tag}_dio", f"{name} node X diode, copy of the pull-down", n, l_down, ratio * input_current,
+                    PULL_DOWN_J, count=1, **block),
+             Device(f"M_{tag}_dn", f"{name} pull-down", n, l_down, iq, PULL_DOWN_J, count=1, mode="vds300", **block),
+             Device(f"M_{tag}_up", f"{name} pull-up", p, pull_up.l, iq, pull_up.density, count=1, mode="vds300",
+                    **block),
+             Device(f"M_{tag}_drv_n", f"{name} pull-up driver, NMOS", n, 0.5, driver / 2, DRIVER_J, count=1, **block),
+             Device(f"M_{tag}_drv_p", f"{name} pull-up driver, PMOS", p, 0.5, driver / 2, DRIVER_J, count=1, **block)]
+    return {d.name: fingered(d) for d in rows}
+
+
+def _nodes(curves: dict, name: str, devs: dict, point: tuple) -> dict:
+    """Capacitance (F) and conductance (S) of X and W, every gate and drain on each, and the booster's
+    transconductance into X and the output stage's."""
+    tag = name.lower()
+
+    def op(d, mode=None):
+        return devs[d].op(curves, point, mode)
+
+    def c(d, what, mode=None):
+        return getattr(op(d, mode), what) * devs[d].w
+
+    def gds(d, mode=None):
+        o = op(d, mode)
+        return o.gm_id * devs[d].current / o.gm_gds
+
+    if name == "Ap":
+        gm_in = op("M_ap_in").gm_id * devs["M_ap_in"].current
+        on_x = c("M_ap_in", "cdd") + c("M_ap_load", "cdd") + c("M_ap_sink", "cdd")
+        g_x = gds("M_ap_in") + gds("M_ap_load") + gds("M_ap_sink")
+    else:
+        o = op("M_an_cg")
+        gm_in = o.gm_id * (1 + o.gmb_gm) * devs["M_an_cg"].current
+        on_x = c("M_an_cg", "cdd") + c("M_an_cg_load", "cdd")
+        g_x = gds("M_an_cg") + gds("M_an_cg_load")
+    dio = op(f"M_{tag}_dio", "diode")
+    on_x += ((dio.cgg + dio.cdd) * devs[f"M_{tag}_dio"].w + c(f"M_{tag}_dn", "cgg")
+             + c(f"M_{tag}_drv_n", "css") + c(f"M_{tag}_drv_p", "cdd") + INNER_WIRE)
+    g_x += dio.gm_id * devs[f"M_{tag}_dio"].current
+    drv = op(f"M_{tag}_drv_p")
+    on_w = (c(f"M_{tag}_up", "cgg") + c(f"M_{tag}_drv_p", "css") + c(f"M_{tag}_drv_n", "cdd") + INNER_WIRE)
+    # The PMOS driver's source and the NMOS driver's drain meet at W, so the PMOS driver's gm holds it.
+    g_w = drv.gm_id * devs[f"M_{tag}_drv_p"].current
+    dn, up = op(f"M_{tag}_dn"), op(f"M_{tag}_up")
+    gm_out = dn.gm_id * devs[f"M_{tag}_dn"].current + up.gm_id * devs[f"M_{tag}_up"].current
+    g_out = gds(f"M_{tag}_dn") + gds(f"M_{tag}_up")
+    return {"c_x": on_x, "g_x": g_x, "c_w": on_w, "g_w": g_w, "gm_in": gm_in, "gm_out": gm_out, "g_out": g_out}
+
+
+def _evaluate(curves: dict, name: str, devs: dict, c_load: dict) -> tuple:
+    ugf, poles, gain = {}, {}, {}
+    for p in POINTS:
+        x = _nodes(curves, name, devs, p)
+        a1 = x["gm_in"] / x["g_x"]
+        ugf[p] = a1 * x["gm_out"] / (2 * math.pi * c_load[p])
+        poles[p] = {"X": x["g_x"] / (2 * math.pi * x["c_x"]), "W": x["g_w"] / (2 * math.pi * x["c_w"])}
+        gain[p] = 20 * math.log10(a1 * x["gm_out"] / x["g_out"])
+    return ugf, poles, gain
+
+
+def _peaks(curves: dict, name: str, devs: dict, pull_up: PullUp) -> dict:
+    """Each output device's current with its gate driven to within Vdsat + MARGIN of the far rail."""
+    tag = name.lower()
+    out = {}
+    for p in POINTS:
+        load = devs["M_ap_load" if name == "Ap" else "M_an_cg_load"].op(curves, p)
+        dn = devs[f"M_{tag}_dn"]
+        sink = devs[f"M_{tag}_drv_n"].op(curves, p)
+        down = curves[(dn.device, dn.l, p[0], p[1], "vds300")].at_vgs(VDD - load.vdsat - MARGIN).id * dn.w
+        up_dev = devs[f"M_{tag}_up"]
+        up = (curves[(up_dev.device, up_dev.l, p[0], p[1], "vds300")].at_vgs(VDD - sink.vdsat - MARGIN).id
+              * up_dev.w)
+        out[p] = (down, up)
+    return out
+
+
+def score(b: Booster, need: dict, need_gain: float) -> float:
+    """The booster's least margin over its points: unity-gain frequency over its need, each inner pole over
+    POLE_OVER times the unity-gain frequency, and gain over its need as a ratio. 1 or more meets all."""
+    return min(min(b.ugf[p] / need[p], b.poles[p]["X"] / (POLE_OVER * b.ugf[p]),
+                   b.poles[p]["W"] / (POLE_OVER * b.ugf[p]), 10 ** ((b.gain_db[p] - need_gain) / 20))
+               for p in POINTS)
+
+
+def design_booster(curves: dict, name: str, c_load: dict, need: dict, need_gain: float, pull_up: PullUp,
+                   an_density: float = 0.5e-6) -> Booster:
+    """The least-current booster that meets score() 1 or more, tried over the quiescent current, Ap's pair
+    density and the X diode's ratio, with the least input and driver currents that hold the inner poles. Where
+    none meets it, the one of highest score, so that the analysis shows how far it falls short."""
+    found = []
+    for iq in QUIESCENT:
+        for jin in (INPUT_DENSITIES if name == "Ap" else (an_density,)):
+            for ratio in RATIOS:
+                for l_down in PULL_DOWN_LENGTHS:
+                    try:
+                        b = _fit(curves, name, c_load, need, pull_up, iq, jin, ratio, l_down)
+                    except DeviceError:
+                        continue
+                    found.append((min(1.0, score(b, need, need_gain)), -b.total, b))
+    if not found:
+        raise AnalysisError(f"no {name} could be evaluated")
+    top = max(s for s, _, _ in found)
+    # Where the rules cannot all be met, the last few percent of score cost many times the current.
+    return max((x for x in found if x[0] >= NEAR * top), key=lambda x: x[1])[2]
+
+
+NEAR = 0.95           # share of the best score that a short booster is chosen within
+STEP = 0.25e-6        # A, the step of the input and driver currents
+CURRENT_CAP = 40e-6   # A, the most that an input device or a driver is given
+
+
+def _fit(curves: dict, name: str, c_load: dict, need: dict, pull_up: PullUp, iq: float, jin: float,
+         ratio: float, l_down: float = 0.5) -> Booster:
+    """The least input and driver currents, in STEP, that hold X's and W's poles at POLE_OVER times the
+    booster's unity-gain frequency at every point, or CURRENT_CAP where a node's own devices keep it slower."""
+    def build(i, d):
+        return _devices(name, i, jin, ratio, iq, d, pull_up, l_down)
+
+    def whole(i):
+        return min(CURRENT_CAP, math.ceil(i / STEP - 1e-9) * STEP)
+
+    def short(i, d):
+        ugf, poles, _ = _evaluate(curves, name, build(i, d), c_load)
+        return {n: max(POLE_OVER * ugf[p] / poles[p][n] for p in POINTS) for n in ("X", "W")}
+
+    i_in, driver = 2e-6, 1e-6
+    for _ in range(30):
+        s = short(i_in, driver)
+        grow = (whole(i_in * s["X"] * 1.02) if s["X"] > 1 else i_in,
+                whole(driver * s["W"] * 1.02) if s["W"] > 1 else driver)
+        if grow == (i_in, driver):
+            break
+        i_in, driver = grow
+
+    # trim each in STEP while its node still holds
+    while i_in > STEP and short(i_in - STEP, driver)["X"] <= 1 and short(i_in, driver)["X"] <= 1:
+        i_in -= STEP
+    while driver > STEP and short(i_in, driver - STEP)["W"] <= 1 and short(i_in, driver)["W"] <= 1:
+        driver -= STEP
+    devs = build(i_in, driver)
+    ugf, poles, gain = _evaluate(curves, name, devs, c_load)
+    tag = name.lower()
+    return Booster(name, c_load, devs["M_ap_in" if name == "Ap" else "M_an_cg"].current, jin, ratio, iq,
+                   devs[f"M_{tag}_drv_n"].current + devs[f"M_{tag}_drv_p"].current, pull_up,
+                   tuple(devs.values()), ugf, poles, gain, _peaks(curves, name, devs, pull_up))
+
+
+ROWS_GAIN_DB = 70.0   # dB, the dc_gain row, held at full-scale output
+
+
+def study(curves: dict, devs: dict, cs: float, v_source: float, v_fold: float) -> dict:
+    """Both boosters for the sized core: each point's need (WINDOW_LOW times beta w_u), each cascode gate's
+    load, the gain that the rows ask of a booster at full-scale output, each pull-up and the booster found."""
+    pole = {p: poles(curves, devs, p, cs) for p in POINTS}
+    need = {p: WINDOW_LOW * x["beta"] * x["ugf"] for p, x in pole.items()}
+    loads = {"Ap": {p: devs["M_casc_p"].op(curves, p).cgg * devs["M_casc_p"].w for p in POINTS},
+             "An": {p: devs["M_casc_n"].op(curves, p).cgg * devs["M_casc_n"].w for p in POINTS}}
+    core_point, core = worst({p: gain(curves, devs, p)["a0"] for p in POINTS}, min)
+    need_gain = ROWS_GAIN_DB - 20 * math.log10(core)
+    ranges = booster_ranges(curves, devs, v_source, v_fold)
+    found = {}
+    for name, key in (("Ap", "ap_out"), ("An", "an_out")):
+        highest = {p: ranges[p][key] for p in POINTS}
+        pull_up = pull_up_for(curves, highest)
+        b = design_booster(curves, name, loads[name], need, need_gain, pull_up)
+        found[name] = {"booster": b, "score": score(b, need, need_gain), "highest": highest}
+    return {"need": need, "need_gain": need_gain, "core_point": core_point, "loads": loads, "found": found}

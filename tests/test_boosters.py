@@ -1,0 +1,99 @@
+import pytest
+
+from flatfold.analysis import boosters, design
+from flatfold.analysis.design import POINTS
+from flatfold.analysis.equations import AnalysisError
+
+
+class Leaky:
+    def __init__(self, leak):
+        self.leak = leak
+
+    def at_vgs(self, vgs):
+        assert vgs == 0.0
+        return design.Op(vgs=0.0, id=self.leak, gm_id=20.0, vdsat=0.05, vth=0.3, gm_gds=50.0, cgg=1e-15,
+                         cdd=1e-16, css=1e-16)
+
+
+def leaky(values: dict, l: float = 0.75) -> dict:
+    return {("pfet_01v8_lvt", l, p[0], p[1], "vds300"): Leaky(values.get(p, 1e-9)) for p in POINTS}
+
+
+# INNER-NODE POLE
+
+def test_a_pole_just_over_one_and_a_half_times_the_ugf_holds():
+    assert boosters.pole_over(1.5 * 140e6 + 1e3, 140e6)
+
+
+def test_a_pole_just_under_one_and_a_half_times_the_ugf_fails():
+    assert not boosters.pole_over(1.5 * 140e6 - 1e3, 140e6)
+
+
+# PULL-UP LEAKAGE
+
+def test_a_pull_up_at_three_times_its_leakage_holds():
+    curves = leaky({POINTS[0]: 25e-9})
+    assert boosters.guarded(curves, boosters.PullUp(0.75, 75e-9, 0, POINTS[0], 0, POINTS[0]))
+
+
+def test_a_pull_up_just_under_three_times_its_leakage_is_refused():
+    curves = leaky({POINTS[0]: 25e-9})
+    assert not boosters.guarded(curves, boosters.PullUp(0.75, 74.99e-9, 0, POINTS[0], 0, POINTS[0]))
+
+
+@pytest.mark.parametrize("first, second", [(25e-9, 10e-9), (10e-9, 25e-9)])
+def test_leakage_takes_the_worst_point_in_either_order(first, second):
+    point, leak = boosters.leakage(leaky({POINTS[0]: first, POINTS[1]: second}), "pfet_01v8_lvt", 0.75)
+    assert leak == max(first, second)
+    assert point == (POINTS[0] if first > second else POINTS[1])
+
+
+def test_a_missing_length_fails():
+    with pytest.raises(KeyError):
+        boosters.leakage(leaky({}), "pfet_01v8_lvt", 1.0)
+
+
+# SCORE
+
+def booster(ugf, x, w, gain):
+    return boosters.Booster("An", {}, 1e-6, 1e-6, 0.1, 1e-6, 1e-6, None, (),
+                            {p: ugf for p in POINTS}, {p: {"X": x, "W": w} for p in POINTS},
+                            {p: gain for p in POINTS}, {})
+
+
+def test_a_booster_meeting_every_rule_scores_one_or_more():
+    need = {p: 100e6 for p in POINTS}
+    assert boosters.score(booster(100e6, 150e6, 150e6, 46.0), need, 46.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ugf, x, w, gain, expected", [
+    (90e6, 150e6, 150e6, 46.0, 0.9),
+    (100e6, 135e6, 150e6, 46.0, 0.9),
+    (100e6, 150e6, 135e6, 46.0, 0.9),
+    (100e6, 150e6, 150e6, 45.0, 10 ** (-1 / 20)),
+])
+def test_the_score_is_the_least_margin(ugf, x, w, gain, expected):
+    need = {p: 100e6 for p in POINTS}
+    assert boosters.score(booster(ugf, x, w, gain), need, 46.0) == pytest.approx(expected)
+
+
+# CURRENT WITH THE REFERENCES' SHIFT
+
+def shifted(total_without_shift, shift):
+    rows = [("core", "rest", total_without_shift, False)]
+    drift = {POINTS[0]: 1.0}
+    rows.append(("core", "references' 3-sigma shift", shift, False))
+    return design.tally(rows, drift)
+
+
+def test_a_current_whose_shift_lands_just_past_600_ua_is_refused():
+    assert shifted(design.BUDGET - 5e-6 + 1e-9, 5e-6)["over"]
+
+
+def test_a_current_whose_shift_lands_on_600_ua_holds():
+    assert not shifted(design.BUDGET - 5e-6, 5e-6)["over"]
+
+
+def test_an_empty_allocation_fails():
+    with pytest.raises(AnalysisError):
+        design.tally([], {POINTS[0]: 1.0})
