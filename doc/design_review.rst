@@ -534,16 +534,50 @@ changes, B budgets) with the impact.
        current. A stack whose search ends unfound reads 0. One AC run then gives every figure. On the
        schematic the figures agree with the loops' to 0.1%.
      - handled: ``tests/test_cascode_bench.py``. The search's steps stand in each run's log.
+   * - DR-55 The boosters' first stages are left unsized, and as sized they set settling.
+     - Class-AB boosters whose node between the stages carries the sized devices put that pole at 75 (An) and
+       87 MHz (Ap) at fs 125 C, under the boosters' 139 MHz, and the full step took 27.3 to 34.0 ns (the fifth
+       review).
+     - blocks settling
+     - The hand analysis now counts every gate and drain on node X (the first stage's output) and on W (the
+       pull-up's gate) at every point, with 5 fF of wiring each, and searches the quiescent current, Ap's pair
+       density, the X diode's share and the pull-down's length for the least current that keeps both poles at
+       1.5 times the booster's own unity-gain frequency. Sections 1 and 8.
+     - open. At L 0.5 and 1.0 no booster of the analysis' topology meets 1.4 beta w_u, the 1.5 w_b poles and
+       46.5 dB at once: the best reach a score of 0.65 (Ap) and 0.69 (An), their unity-gain frequency 0.65 and
+       0.69 of the need, X's own gds and drains bounding its pole (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The settling
+       estimate does not take the inner poles yet. The boosters issue decides the topology.
+       ``tests/test_boosters.py`` holds the pole rule just under and just over 1.5 w_b.
+   * - DR-56 Class-A booster outputs at the sized currents.
+     - Output stages of 3.26 uA (Ap) and 1.91 uA (An) pulling hard one way only settled in 39.0 to 42.7 ns at
+       fs and ss 125 C (the fifth review).
+     - blocks settling
+     - Each booster's output is a push-pull pair: the pull-down on X, the pull-up on W through a floating
+       driver, the quiescent current set by the X diode that copies the pull-down. Section 1.
+     - open in the analysis' study: quiescent 2.0 uA (Ap) and 1.0 uA (An), peaks of at least 90 / 102 uA (Ap)
+       and 99 / 26 uA (An) down and up (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The study's currents are not a sizing
+       while DR-55 stands, and the DC loop that holds the pull-up's quiescent current is drawn with the boosters.
+   * - DR-57 The current margin is smaller than a reference's error moves.
+     - fs 125 C 1.14 V with An's reference at +12.6 mV: the core drew 4.8 uA more against 2 uA of margin (the
+       fifth review).
+     - blocks current
+     - The allocation carries a row of the references' 3-sigma shift at its worst point: the sink reference's
+       ratio error, which the sources carry, and An's reference at its spread through the sinks' and the
+       pair's output conductance. Section 8.
+     - open: the shift is 96.8 uA at 2 sink-reference fingers and 50.4 uA at 8, and the allocation totals 757 uA
+       at fs 125 C (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). By hand one sink's sigma is 4.3% against the review's 5.9% over
+       30 seeds. ``tests/test_boosters.py`` refuses a total whose shift lands 1 nA past 600 uA.
    * - DR-58 Replica ratios depend on how the netlist draws a device.
      - The sink reference against the sink with total W and nf read 1.0084 at ss 125 C and 0.9834 at sf -40 C, and
        per finger with mult 1.0000 at every point (the fifth review).
      - open risk
-     - The schematic draws every device per finger with mult, as the layout will, from the sizing table's finger
-       and count. Section 1.
-     - handled on the schematic: ``tests/test_schematic.py::test_schematic_is_the_sizing``, and the op bench's
-       ratios per finger, the tail's 0.9981 to 0.9989 and the sinks' 0.9977 to 1.0000 (``signoff run -v
-       signoff/ota.toml`` at commit 28d466b). The analysis' own replica runs still draw total W with nf, until the
-       analysis after the fifth review.
+     - The schematic and the analysis' device and replica runs draw every device one instance a finger with
+       mult and m, from the sizing table's finger and count. Section 1.
+     - handled: ``tests/test_schematic.py::test_schematic_is_the_sizing``, the op bench's ratios per finger (the
+       tail's 0.9981 to 0.9989 and the sinks' 0.9977 to 1.0000, ``signoff run -v signoff/ota.toml`` at commit
+       28d466b), and ``tests/test_replicas.py`` on the sink reference's pair at ss 125 C. Every replica reads
+       1.000 at every point per finger, where the tail replica drawn as total W read 0.971 to 1.035 and the sink
+       reference 0.983 to 1.017 (doc/hand-analysis.md, ``make analysis`` at commit 37792d5).
    * - DR-61 The LVS-format netlist is simulated.
      - With lvs_netlist set, xschem writes nf=1 m=94 and no mult, ad, as, pd or ps. A 16-finger device then shows
        the mismatch of one finger, and each folding node lacks about 100 fF of junction.
@@ -553,6 +587,33 @@ changes, B budgets) with the impact.
        ``tests/test_netlist_form.py`` compares it. mirror_n_sink over 30 seeds reads 7.87% current sigma in the
        simulation form against 7.34% one instance a finger (limit 20%), the LVS form 12.63%. cascode_n_stack's
        middle node reads 62.59 fF against 71.82 fF extracted (limit 20%). doc/netlist-form.md gives the runs.
+   * - DR-62 The references' mismatch is not budgeted.
+     - One instance a finger at tt 27 C 1.2 V over 30 seeds, the 2-finger sink reference and the 1-finger tail
+       replica moved CMC - VBIAS_CM by -25.1 to +24.7 mV against +-20 mV (the fifth review).
+     - blocks output_cm_mismatch
+     - The analysis gives each reference's output common-mode sigma from the kit's coefficient and gate areas,
+       and the sink-reference fingers that bring both inside the row. Sections 1 and 7.
+     - open: by hand 23.0 mV at 3 sigma at 2 sink-reference fingers and 13.9 mV at 8 (doc/hand-analysis.md,
+       ``make analysis`` at commit 37792d5). The sizing, its headroom error term, Ib and the schematic do not take the 8 fingers yet.
+   * - DR-63 The class-AB pull-ups cannot be turned down at fs 125 C.
+     - pfet_01v8_lvt at L 0.5 leaks 0.068 to 0.075 uA/um at Vsg = 0, above the loads' 0.05 uA/um, so the four
+       output stages drew 15.1 to 17.7 uA against 11.4 uA (the fifth review).
+     - blocks current and settling
+     - Each pull-up takes the length and density of least gate capacitance per ampere that runs at three times
+       its worst off-state leakage and keeps its Vdsat 25 mV under VDD less the booster's highest output, from
+       sweeps at L 0.5, 0.75 and 1.0. Section 1.
+     - handled in the analysis: Ap's pull-up at L 0.75 and 0.10 uA/um over a 0.026 uA/um floor, An's at L 0.5 and
+       1.00 over 0.085 (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). Ap's keeps 0 mV over its 25 mV at fs 125 C. The 50 mV of
+       the stacks is not met there at any length. ``tests/test_boosters.py`` refuses a pull-up just under three
+       times its leakage.
+   * - DR-64 The pull-up's gate is a second node inside each booster.
+     - The pull-up gates were 71 to 90 fF (Ap) and 41 to 52 fF (An), and An's level shifter put that node at
+       170 MHz at fs 125 C (the fifth review).
+     - open risk
+     - Node W counts the pull-up's gate and the driver's terminals, and the driver's current is the least that
+       holds W's pole at 1.5 times the booster's unity-gain frequency. Section 1.
+     - open with DR-55: W holds 1.51 (Ap) and 1.56 (An) times at worst with drivers of 13.5 and 3.5 uA
+       (doc/hand-analysis.md, ``make analysis`` at commit 37792d5).
    * - DR-65 The extracted OTA's transients do not fit in 60 minutes.
      - A proxy of about 1,230 per-finger instances took 81.5 s for 300 ns at 50 ps, so settle and op at 30 points
        and 30 samples came to about 122 CPU minutes against about 60 left on 2 cores.
