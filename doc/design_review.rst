@@ -565,7 +565,7 @@ changes, B budgets) with the impact.
        ratio error, which the sources carry, and An's reference at its spread through the sinks' and the
        pair's output conductance. Section 8.
      - open: the shift is 96.8 uA at 2 sink-reference fingers and 50.4 uA at 8, and the allocation totals 757 uA
-       at fs 125 C (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). By hand one sink's sigma is 4.3% against the review's 5.9% over
+       at fs 125 C (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The analysis gives one sink's sigma as 4.3% against the review's 5.9% over
        30 seeds. ``tests/test_boosters.py`` refuses a total whose shift lands 1 nA past 600 uA.
    * - DR-58 Replica ratios depend on how the netlist draws a device.
      - The sink reference against the sink with total W and nf read 1.0084 at ss 125 C and 0.9834 at sf -40 C, and
@@ -593,7 +593,7 @@ changes, B budgets) with the impact.
      - blocks output_cm_mismatch
      - The analysis gives each reference's output common-mode sigma from the kit's coefficient and gate areas,
        and the sink-reference fingers that bring both inside the row. Sections 1 and 7.
-     - open: by hand 23.0 mV at 3 sigma at 2 sink-reference fingers and 13.9 mV at 8 (doc/hand-analysis.md,
+     - open: the analysis gives 23.0 mV at 3 sigma at 2 sink-reference fingers and 13.9 mV at 8 (doc/hand-analysis.md,
        ``make analysis`` at commit 37792d5). The sizing, its headroom error term, Ib and the schematic do not take the 8 fingers yet.
    * - DR-63 The class-AB pull-ups cannot be turned down at fs 125 C.
      - pfet_01v8_lvt at L 0.5 leaks 0.068 to 0.075 uA/um at Vsg = 0, above the loads' 0.05 uA/um, so the four

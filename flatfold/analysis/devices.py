@@ -91,7 +91,7 @@ def by_finger(device: str, finger: float, l: float, count: int) -> str:
     """The model call of `count` fingers as the schematic draws them, one finger with shared strips, times count."""
     area = STRIP / 2 * finger
     edge = finger + STRIP
-    # The kit's mult only scales the mismatch, so m repeats it to carry the current of every finger.
+    # The kit's mult only divides the mismatch, so m as well gives the instance the current of every finger.
     return (f"sky130_fd_pr__{device} w={finger:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={edge:g} ps={edge:g} "
             f"nrd=0 nrs=0 sa=0 sb=0 sd=0 mult={count} m={count}")
 
