@@ -55,15 +55,15 @@ def test_a_missing_length_fails():
 
 # SCORE
 
-def booster(ugf, x, w, gain):
+def booster(ugf, x, w, gain, peak=(10e-6, 10e-6)):
     return boosters.Booster("An", {}, 1e-6, 1e-6, 0.1, 1e-6, 1e-6, None, (),
                             {p: ugf for p in POINTS}, {p: {"X": x, "W": w} for p in POINTS},
-                            {p: gain for p in POINTS}, {})
+                            {p: gain for p in POINTS}, {p: peak for p in POINTS})
 
 
 def test_a_booster_meeting_every_rule_scores_one_or_more():
     need = {p: 100e6 for p in POINTS}
-    assert boosters.score(booster(100e6, 150e6, 150e6, 46.0), need, 46.0) == pytest.approx(1.0)
+    assert boosters.score(booster(100e6, 150e6, 150e6, 46.0), need, dict.fromkeys(POINTS, 46.0)) == pytest.approx(1.0)
 
 
 @pytest.mark.parametrize("ugf, x, w, gain, expected", [
@@ -74,7 +74,14 @@ def test_a_booster_meeting_every_rule_scores_one_or_more():
 ])
 def test_the_score_is_the_least_margin(ugf, x, w, gain, expected):
     need = {p: 100e6 for p in POINTS}
-    assert boosters.score(booster(ugf, x, w, gain), need, 46.0) == pytest.approx(expected)
+    assert boosters.score(booster(ugf, x, w, gain), need, dict.fromkeys(POINTS, 46.0)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("peak", [(4.5e-6, 10e-6), (10e-6, 4.5e-6)])
+def test_a_weak_pull_in_either_direction_lowers_the_score(peak):
+    need = {p: 100e6 for p in POINTS}
+    b = booster(100e6, 150e6, 150e6, 46.0, peak)
+    assert boosters.score(b, need, dict.fromkeys(POINTS, 46.0)) == pytest.approx(0.9)
 
 
 # CURRENT WITH THE REFERENCES' SHIFT

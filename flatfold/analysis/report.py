@@ -674,20 +674,28 @@ def render(r: dict, run: str) -> str:
 def inner_nodes(st: dict) -> list:
     """The boosters' inner nodes and class-AB output stages, as the study of boosters.study() finds them."""
     found = st["found"]
+    gain_point, gain_need = design.worst(st["need_gain"])
     L = ["## Boosters' inner nodes and output stages", "",
          "Each booster is two stages. The first stage drives node X, which carries the pull-down's gate and a "
          "diode that copies the pull-down at its finger and density. The diode's share of the first stage's "
          "current sets the stage's gain, and the pull-down's quiescent current is its width ratio to the diode. "
-         "A floating driver of an NMOS and a PMOS device carries X's swing to the pull-up's gate, node W. Ap's "
-         "first stage is its NMOS pair into a PMOS mirror, and An's is its common-gate device into a PMOS load.", "",
-         "We count every gate and drain on X and on W, and "
+         "A floating driver of an NMOS and a PMOS device carries X's swing to the pull-up's gate, node W.", "",
+         "- Ap folds its NMOS pair into PMOS cascodes. One side's cascode drains into X, the other's into an NMOS "
+         "mirror diode whose output sinks at X. So Ap's inner nodes are X, W, the two fold nodes and the mirror "
+         "diode's node.",
+         "- An's common-gate device drains into X under a cascoded PMOS load, so its inner nodes are X and W.", "",
+         "We count every gate and drain on each inner node, and "
          f"{boosters.INNER_WIRE * 1e15:g} fF of wiring on each. At every point each booster must reach "
-         f"{design.WINDOW_LOW:g} times beta w_u, keep both inner poles at {boosters.POLE_OVER:g} times its own "
-         f"unity-gain frequency or more, and gain {st['need_gain']:.1f} dB or more at full-scale output, what the "
-         f"{boosters.ROWS_GAIN_DB:g} dB rows ask over the unboosted core's least gain (at {_pt(st['core_point'])}). "
-         "A booster's score is its least margin over these three at its worst point, 1 or more where it meets "
-         "all. Where none meets all, we take the least current within "
-         f"{(1 - boosters.NEAR) * 100:g}% of the best score found.", "",
+         f"{design.WINDOW_LOW:g} times beta w_u, keep every inner pole at {boosters.POLE_OVER:g} times its own "
+         "unity-gain frequency or more, gain at full-scale output what the "
+         f"{boosters.ROWS_GAIN_DB:g} dB rows ask over the unboosted core's gain there, up to {gain_need:.1f} dB "
+         f"at {_pt(gain_point)}, and drive {boosters.PEAK * 1e6:g} uA or more each way with a gate at its limit. "
+         "A booster's score is its least margin over these four at its worst point, as a ratio, 1 or more where "
+         "it meets all. We search the quiescent current, the input device's density, the "
+         "X diode's share, Ap's fold share and the fold devices' density. For each, the input current is the "
+         "least that holds X and the first stage's other nodes, and the driver's the least that holds W, in "
+         f"{boosters.STEP * 1e6:g} uA steps up to {boosters.CURRENT_CAP * 1e6:g} uA. Where none meets all, we "
+         f"take the least current within {(1 - boosters.NEAR) * 100:g}% of the best score found.", "",
          "Each pull-up is the length and density of least gate capacitance per ampere that runs at "
          f"{boosters.LEAK_GUARD:g} times its off-state leakage or more and keeps its Vdsat "
          f"{boosters.PULL_UP_MARGIN * 1e3:g} mV under VDD less the booster's highest output.", ""]
@@ -701,26 +709,26 @@ def inner_nodes(st: dict) -> list:
     rows = []
     for name, x in found.items():
         b = x["booster"]
-        dn = next(d for d in b.devices if d.name.endswith("_dn"))
-        peak = {p: v for p, v in b.peak.items()}
-        pd_point, pd = design.worst({p: v[0] for p, v in peak.items()}, min)
-        pu_point, pu = design.worst({p: v[1] for p, v in peak.items()}, min)
-        rows.append((name, f"{b.iq * 1e6:.1f}", f"{dn.l:g}", f"{b.input * 1e6:.2f}", f"{b.input_density * 1e6:.2f}",
-                     f"{b.ratio:.2f}", f"{b.driver * 1e6:.2f}", f"{b.first * 1e6:.1f}", f"{b.total * 1e6:.1f}",
+        pd_point, pd = design.worst({p: v[0] for p, v in b.peak.items()}, min)
+        pu_point, pu = design.worst({p: v[1] for p, v in b.peak.items()}, min)
+        fold = f"{b.fold:g} at {b.fold_j * 1e6:g}" if name == "Ap" else f"load cascode at {b.fold_j * 1e6:g}"
+        rows.append((name, f"{b.iq * 1e6:.1f}", f"{b.input * 1e6:.2f}", f"{b.input_density * 1e6:.2f}",
+                     f"{b.ratio:.2f}", fold, f"{b.driver * 1e6:.2f}", f"{b.first * 1e6:.1f}", f"{b.total * 1e6:.1f}",
                      f"{pd * 1e6:.0f} / {pu * 1e6:.0f}", f"{x['score']:.2f}"))
-    L += _table(["booster", "quiescent (uA)", "pull-down L (um)", "input device (uA)", "input density (uA/um)",
-                 "X diode ratio", "driver (uA)", "first stage (uA)", "total, one booster (uA)",
+    L += _table(["booster", "quiescent (uA)", "input device (uA)", "input density (uA/um)", "X diode share",
+                 "fold share at uA/um", "driver (uA)", "first stage (uA)", "total, one booster (uA)",
                  "least peak, down / up (uA)", "score"], rows)
-    rows = []
+    head, rows = ["section", "T (C)", "need (MHz)"], []
+    for name in found:
+        b = found[name]["booster"]
+        head += [f"{name} ugf (MHz)", *(f"{name} {n} (MHz)" for n in b.poles[POINTS[0]]), f"{name} gain (dB)"]
     for p in POINTS:
         row = [p[0], f"{p[1]:g}", f"{st['need'][p] / 1e6:.0f}"]
         for name in found:
             b = found[name]["booster"]
-            row += [f"{b.ugf[p] / 1e6:.0f}", f"{b.poles[p]['X'] / 1e6:.0f}", f"{b.poles[p]['W'] / 1e6:.0f}",
-                    f"{b.gain_db[p]:.1f}"]
+            row += [f"{b.ugf[p] / 1e6:.0f}", *(f"{v / 1e6:.0f}" for v in b.poles[p].values()), f"{b.gain_db[p]:.1f}"]
         rows.append(tuple(row))
-    L += _table(["section", "T (C)", "need (MHz)", *[f"{n} {what}" for n in found for what in
-                 ("ugf (MHz)", "X (MHz)", "W (MHz)", "gain (dB)")]], rows)
+    L += _table(head, rows)
     short = {n: x for n, x in found.items() if x["score"] < 1}
     if not short:
         L += ["Both boosters meet every rule at every point.", ""]
@@ -728,19 +736,22 @@ def inner_nodes(st: dict) -> list:
     for name, x in short.items():
         b = x["booster"]
         ugf = design.worst({p: b.ugf[p] / st["need"][p] for p in POINTS}, min)
-        px = design.worst({p: b.poles[p]["X"] / b.ugf[p] for p in POINTS}, min)
-        pw = design.worst({p: b.poles[p]["W"] / b.ugf[p] for p in POINTS}, min)
-        g = design.worst(b.gain_db, min)
+        slow = {n: design.worst({p: b.poles[p][n] / b.ugf[p] for p in POINTS}, min) for n in b.poles[POINTS[0]]}
+        g = design.worst({p: b.gain_db[p] - st["need_gain"][p] for p in POINTS}, min)
         L += [f"- {name} falls short, score {x['score']:.2f}. Its unity-gain frequency reaches {ugf[1]:.2f} of "
-              f"its need at {_pt(ugf[0])}, X's pole {px[1]:.2f} and W's {pw[1]:.2f} times its unity-gain frequency "
-              f"(at {_pt(px[0])} and {_pt(pw[0])}), and its gain {g[1]:.1f} dB at {_pt(g[0])}."]
-    L += ["", "Within the search (quiescent currents up to "
-          f"{boosters.QUIESCENT[-1] * 1e6:g} uA, input and driver currents up to {boosters.CURRENT_CAP * 1e6:g} uA, "
-          "pull-downs at L " + " and ".join(f"{x:g}" for x in boosters.PULL_DOWN_LENGTHS) + " um) no booster of "
-          "this topology meets the three rules at once. X carries the first stage's own drains and the diode, and "
-          "their gds sets the stage's gain, so X's pole over the booster's unity-gain frequency rises ever more "
-          "slowly with current. The boosters' currents above are the study's, not a sizing, and the current "
-          "allocation below keeps the sizing's booster rows. The boosters issue decides the topology.", ""]
+              f"its need at {_pt(ugf[0])}. Its inner poles reach "
+              + ", ".join(f"{v:.2f} ({n}, at {_pt(p)})" for n, (p, v) in slow.items())
+              + f" times its unity-gain frequency, its gain {g[1]:+.1f} dB over its need at {_pt(g[0])}, and its "
+              f"least peak {min(min(v) for v in b.peak.values()) * 1e6:.1f} uA."]
+    L += ["", "Within the search no booster of these topologies meets the four rules at once. The unity-gain "
+          "frequency is the first stage's gain times the output stage's gm over the cascode gate's capacitance, "
+          "and X's pole is X's conductance over its capacitance, so their product is the first stage's "
+          "transconductance over X's capacitance times the output stage's gm over the cascode gate's. The rules "
+          "ask that product to be 1.5 times the square of the need, in rad/s, whatever the diode's share. X "
+          "carries the pull-down's gate, the diode, the driver and the first stage's own drains, and the output "
+          "stage's gm comes with the pull-up's gate at W. The boosters' currents above are the "
+          "study's, not a sizing, and the current allocation below keeps the sizing's booster rows. The boosters "
+          "issue decides the topology and the loads.", ""]
     return L
 
 
