@@ -539,24 +539,27 @@ changes, B budgets) with the impact.
        87 MHz (Ap) at fs 125 C, under the boosters' 139 MHz, and the full step took 27.3 to 34.0 ns (the fifth
        review).
      - blocks settling
-     - The hand analysis now counts every gate and drain on node X (the first stage's output) and on W (the
-       pull-up's gate) at every point, with 5 fF of wiring each, and searches the quiescent current, Ap's pair
-       density, the X diode's share and the pull-down's length for the least current that keeps both poles at
-       1.5 times the booster's own unity-gain frequency. Sections 1 and 8.
-     - open. At L 0.5 and 1.0 no booster of the analysis' topology meets 1.4 beta w_u, the 1.5 w_b poles and
-       46.5 dB at once: the best reach a score of 0.65 (Ap) and 0.69 (An), their unity-gain frequency 0.65 and
-       0.69 of the need, X's own gds and drains bounding its pole (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The settling
-       estimate does not take the inner poles yet. The boosters issue decides the topology.
-       ``tests/test_boosters.py`` holds the pole rule just under and just over 1.5 w_b.
+     - The hand analysis counts every gate and drain on each inner node at every point, with 5 fF of wiring
+       each: X (the first stage's output), W (the pull-up's gate), and Ap's fold nodes and mirror diode. Ap
+       folds its pair into PMOS cascodes and An's common-gate device has a cascoded load, so that X's gain is
+       set by a diode that copies the pull-down. A search finds the least current that keeps every inner pole
+       at 1.5 times the booster's own unity-gain frequency. Sections 1 and 8.
+     - open. No booster of these topologies meets 1.4 beta w_u, the 1.5 w_b poles, the full-scale gain and
+       5 uA each way at once. The best found score 0.90 (Ap, its unity-gain frequency 0.90 of the need at sf
+       125 C) and 0.98 (An, 0.2 dB short of its gain at fs 125 C), at 136.0 and 58.5 uA a booster
+       (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea). The settling estimate does not take the inner poles yet. The boosters
+       issue decides the topology and the loads. ``tests/test_boosters.py`` holds the pole rule just under and
+       just over 1.5 w_b.
    * - DR-56 Class-A booster outputs at the sized currents.
      - Output stages of 3.26 uA (Ap) and 1.91 uA (An) pulling hard one way only settled in 39.0 to 42.7 ns at
        fs and ss 125 C (the fifth review).
      - blocks settling
      - Each booster's output is a push-pull pair: the pull-down on X, the pull-up on W through a floating
-       driver, the quiescent current set by the X diode that copies the pull-down. Section 1.
-     - open in the analysis' study: quiescent 2.0 uA (Ap) and 1.0 uA (An), peaks of at least 90 / 102 uA (Ap)
-       and 99 / 26 uA (An) down and up (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The study's currents are not a sizing
-       while DR-55 stands, and the DC loop that holds the pull-up's quiescent current is drawn with the boosters.
+       driver, the quiescent current set by the X diode that copies the pull-down, and 5 uA or more each way
+       with a gate at its limit. Section 1.
+     - open in the analysis' study: quiescent 2.0 uA (Ap) and 1.5 uA (An), least peaks 24 and 86 uA (Ap) and
+       6 and 23 uA (An) down and up (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea). The study's currents are not a sizing while
+       DR-55 stands, and the DC loop that holds the pull-up's quiescent current is drawn with the boosters.
    * - DR-57 The current margin is smaller than a reference's error moves.
      - fs 125 C 1.14 V with An's reference at +12.6 mV: the core drew 4.8 uA more against 2 uA of margin (the
        fifth review).
@@ -612,8 +615,8 @@ changes, B budgets) with the impact.
      - open risk
      - Node W counts the pull-up's gate and the driver's terminals, and the driver's current is the least that
        holds W's pole at 1.5 times the booster's unity-gain frequency. Section 1.
-     - open with DR-55: W holds 1.51 (Ap) and 1.56 (An) times at worst with drivers of 13.5 and 3.5 uA
-       (doc/hand-analysis.md, ``make analysis`` at commit 37792d5).
+     - open with DR-55: W holds 1.51 times at worst in both boosters, with drivers of 34.0 (Ap) and 13.0 uA
+       (An) (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea).
    * - DR-65 The extracted OTA's transients do not fit in 60 minutes.
      - A proxy of about 1,230 per-finger instances took 81.5 s for 300 ns at 50 ps, so settle and op at 30 points
        and 30 samples came to about 122 CPU minutes against about 60 left on 2 cores.
