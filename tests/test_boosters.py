@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from flatfold.analysis import boosters, design
+from flatfold.analysis import boosters, design, equations
 from flatfold.analysis.design import POINTS
 from flatfold.analysis.equations import AnalysisError
 
@@ -104,3 +106,36 @@ def test_a_current_whose_shift_lands_on_600_ua_holds():
 def test_an_empty_allocation_fails():
     with pytest.raises(AnalysisError):
         design.tally([], {POINTS[0]: 1.0})
+
+
+# SETTLING WITH THE BOOSTERS' INNER POLES
+
+def test_an_inner_pole_at_one_and_a_half_times_halves_it():
+    assert equations.booster_decay(100e6, 150e6) == pytest.approx(75e6)
+
+
+def test_a_far_inner_pole_leaves_the_unity_gain_frequency():
+    assert equations.booster_decay(100e6, 1e12) == pytest.approx(100e6, rel=1e-3)
+
+
+def test_critical_damping_at_four_times():
+    assert equations.booster_decay(100e6, 400e6) == pytest.approx(200e6)
+    assert equations.booster_decay(100e6, 800e6) == pytest.approx(400e6 - math.sqrt(16e16 - 8e16))
+
+
+def test_a_booster_slower_than_beta_ugf_sets_the_linear_settling():
+    fast = equations.settling(110e6, 0.77, 12.0, 1.0, 5e-4)
+    slow = equations.settling(110e6, 0.77, 12.0, 1.0, 5e-4, decay=0.77 * 110e6 / 2)
+    assert slow.slew == fast.slew
+    assert slow.linear == pytest.approx(2 * fast.linear)
+
+
+def test_a_booster_faster_than_beta_ugf_leaves_it():
+    fast = equations.settling(110e6, 0.77, 12.0, 1.0, 5e-4)
+    assert equations.settling(110e6, 0.77, 12.0, 1.0, 5e-4, decay=0.77 * 110e6 * 1.01).linear == fast.linear
+
+
+@pytest.mark.parametrize("ugf, pole", [(0.0, 1e8), (1e8, -1.0)])
+def test_a_decay_of_no_frequency_fails(ugf, pole):
+    with pytest.raises(AnalysisError):
+        equations.booster_decay(ugf, pole)

@@ -7,11 +7,11 @@ E {}
 T {CORE} -40 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M_tail
 L=0.5
-W=4.45
+W=4.67
 nf=1
-mult=18
-ad=0.64525 as=0.64525
-pd=4.74 ps=4.74
+mult=20
+ad=0.67715 as=0.67715
+pd=4.96 ps=4.96
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -23,11 +23,11 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=M_in_p
 L=0.35
-W=4.8
+W=4.83
 nf=1
-mult=50
-ad=0.696 as=0.696
-pd=5.09 ps=5.09
+mult=58
+ad=0.70035 as=0.70035
+pd=5.12 ps=5.12
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -39,11 +39,11 @@ C {devices/lab_pin.sym} 320 -30 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 320 0 0 1 {name=l8 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M_in_n
 L=0.35
-W=4.8
+W=4.83
 nf=1
-mult=50
-ad=0.696 as=0.696
-pd=5.09 ps=5.09
+mult=58
+ad=0.70035 as=0.70035
+pd=5.12 ps=5.12
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -57,7 +57,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 200 0 0 {name=M_src_p
 L=0.5
 W=4.97
 nf=1
-mult=170
+mult=198
 ad=0.72065 as=0.72065
 pd=5.26 ps=5.26
 nrd=0 nrs=0
@@ -73,7 +73,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 400 0 0 {name=M_src_n
 L=0.5
 W=4.97
 nf=1
-mult=170
+mult=198
 ad=0.72065 as=0.72065
 pd=5.26 ps=5.26
 nrd=0 nrs=0
@@ -87,11 +87,11 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 400 0 0 {name=M_casc_p_p
 L=0.35
-W=4.95
+W=4.97
 nf=1
-mult=128
-ad=0.71775 as=0.71775
-pd=5.24 ps=5.24
+mult=198
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -103,11 +103,11 @@ C {devices/lab_pin.sym} 320 370 0 1 {name=l23 lab=SRCP}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 600 0 0 {name=M_casc_p_n
 L=0.35
-W=4.95
+W=4.97
 nf=1
-mult=128
-ad=0.71775 as=0.71775
-pd=5.24 ps=5.24
+mult=198
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -119,11 +119,11 @@ C {devices/lab_pin.sym} 20 570 0 1 {name=l27 lab=SRCN}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l28 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 600 0 0 {name=M_casc_n_p
 L=0.35
-W=4.87
+W=4.92
 nf=1
-mult=52
-ad=0.70615 as=0.70615
-pd=5.16 ps=5.16
+mult=100
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -135,11 +135,11 @@ C {devices/lab_pin.sym} 320 630 0 1 {name=l31 lab=FOLDP}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l32 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 800 0 0 {name=M_casc_n_n
 L=0.35
-W=4.87
+W=4.92
 nf=1
-mult=52
-ad=0.70615 as=0.70615
-pd=5.16 ps=5.16
+mult=100
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -151,11 +151,11 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l35 lab=FOLDN}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=M_sink_p
 L=0.5
-W=4.92
+W=4.99
 nf=1
-mult=104
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=204
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -167,11 +167,11 @@ C {devices/lab_pin.sym} 320 830 0 1 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 320 800 0 1 {name=l40 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=M_sink_n
 L=0.5
-W=4.92
+W=4.99
 nf=1
-mult=104
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=204
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -234,7 +234,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M_p_sink_ref
 L=4
 W=4.96
 nf=1
-mult=2
+mult=8
 ad=0.7192 as=0.7192
 pd=5.25 ps=5.25
 nrd=0 nrs=0
@@ -522,11 +522,11 @@ C {devices/lab_pin.sym} 1520 1000 0 1 {name=l128 lab=VDD}
 T {SINK REFERENCE AND AN REFERENCE} 1760 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M_sr_casc
 L=0.35
-W=4.87
+W=4.92
 nf=1
-mult=1
-ad=0.70615 as=0.70615
-pd=5.16 ps=5.16
+mult=7
+ad=0.7134 as=0.7134
+pd=5.21 ps=5.21
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -538,11 +538,11 @@ C {devices/lab_pin.sym} 1820 30 0 1 {name=l131 lab=FREF}
 C {devices/lab_pin.sym} 1820 0 0 1 {name=l132 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M_sink_ref
 L=0.5
-W=4.92
+W=4.99
 nf=1
-mult=2
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=8
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -554,11 +554,11 @@ C {devices/lab_pin.sym} 2120 30 0 1 {name=l135 lab=VSS}
 C {devices/lab_pin.sym} 2120 0 0 1 {name=l136 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M_an_ref
 L=0.5
-W=4.66
+W=4.41
 nf=1
-mult=1
-ad=0.6757 as=0.6757
-pd=4.95 ps=4.95
+mult=2
+ad=0.63945 as=0.63945
+pd=4.7 ps=4.7
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -571,11 +571,11 @@ C {devices/lab_pin.sym} 1820 200 0 1 {name=l140 lab=VSS}
 T {TAIL REPLICA} 2360 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 0 0 0 {name=M_tail_ref
 L=0.5
-W=4.45
+W=4.67
 nf=1
 mult=1
-ad=0.64525 as=0.64525
-pd=4.74 ps=4.74
+ad=0.67715 as=0.67715
+pd=4.96 ps=4.96
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -587,11 +587,11 @@ C {devices/lab_pin.sym} 2420 -30 0 1 {name=l143 lab=VDD}
 C {devices/lab_pin.sym} 2420 0 0 1 {name=l144 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 0 0 0 {name=M_in_ref
 L=0.35
-W=4.8
+W=4.83
 nf=1
 mult=6
-ad=0.696 as=0.696
-pd=5.09 ps=5.09
+ad=0.70035 as=0.70035
+pd=5.12 ps=5.12
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -603,11 +603,11 @@ C {devices/lab_pin.sym} 2720 -30 0 1 {name=l147 lab=TREF}
 C {devices/lab_pin.sym} 2720 0 0 1 {name=l148 lab=TREF}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 200 0 0 {name=M_tr_sink
 L=0.5
-W=4.92
+W=4.99
 nf=1
-mult=6
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+mult=10
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -636,11 +636,11 @@ C {devices/lab_pin.sym} 2720 200 0 1 {name=l156 lab=VSS}
 T {VINCM} 2960 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 0 0 0 {name=M_incm_f
 L=0.35
-W=4.8
+W=4.83
 nf=1
 mult=6
-ad=0.696 as=0.696
-pd=5.09 ps=5.09
+ad=0.70035 as=0.70035
+pd=5.12 ps=5.12
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -652,11 +652,11 @@ C {devices/lab_pin.sym} 3020 -30 0 1 {name=l159 lab=TV}
 C {devices/lab_pin.sym} 3020 0 0 1 {name=l160 lab=TV}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3300 0 0 0 {name=M_incm_d
 L=0.35
-W=4.8
+W=4.83
 nf=1
 mult=1
-ad=0.696 as=0.696
-pd=5.09 ps=5.09
+ad=0.70035 as=0.70035
+pd=5.12 ps=5.12
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -685,11 +685,11 @@ C {devices/lab_pin.sym} 3620 -30 0 1 {name=l167 lab=VDD}
 C {devices/lab_pin.sym} 3620 0 0 1 {name=l168 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3900 0 0 0 {name=M_cm_casc
 L=0.35
-W=4.95
+W=4.97
 nf=1
-mult=8
-ad=0.71775 as=0.71775
-pd=5.24 ps=5.24
+mult=10
+ad=0.72065 as=0.72065
+pd=5.26 ps=5.26
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -701,11 +701,11 @@ C {devices/lab_pin.sym} 3920 -30 0 1 {name=l171 lab=REF_AP}
 C {devices/lab_pin.sym} 3920 0 0 1 {name=l172 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3600 200 0 0 {name=M_cm_nd
 L=0.5
-W=4.92
+W=4.99
 nf=1
 mult=8
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
@@ -717,11 +717,11 @@ C {devices/lab_pin.sym} 3620 230 0 1 {name=l175 lab=VSS}
 C {devices/lab_pin.sym} 3620 200 0 1 {name=l176 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3900 200 0 0 {name=M_cm_q
 L=0.5
-W=4.92
+W=4.99
 nf=1
 mult=5
-ad=0.7134 as=0.7134
-pd=5.21 ps=5.21
+ad=0.72355 as=0.72355
+pd=5.28 ps=5.28
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt

@@ -5,9 +5,9 @@ import math
 from dataclasses import dataclass
 
 from .design import (AN_LOAD_J, BOOSTER_J, MARGIN, POINTS, VDD, WINDOW_LOW, Device, booster_ranges, fingered,
-                     gain, microvolts, poles, worst)
+                     gain, microvolts, poles, settle_at, worst)
 from .devices import DeviceError
-from .equations import AnalysisError
+from .equations import AnalysisError, booster_decay
 
 POLE_OVER = 1.5       # least pole of a booster's inner node over the booster's unity-gain frequency
 PEAK = 5e-6           # A, least current of each output device with its gate driven to its limit
@@ -316,4 +316,17 @@ def study(curves: dict, devs: dict, cs: float, v_source: float, v_fold: float) -
         pull_up = pull_up_for(curves, highest)
         b = design_booster(curves, name, loads[name], need, need_gain, pull_up)
         found[name] = {"booster": b, "score": score(b, need, need_gain), "highest": highest}
-    return {"need": need, "need_gain": need_gain, "core_point": core_point, "loads": loads, "found": found}
+    decay = {p: {n: booster_decay(x["booster"].ugf[p], min(x["booster"].poles[p].values()))
+                 for n, x in found.items()} for p in POINTS}
+    settle = {p: (settle_at(curves, devs, p, cs)[0], settle_at(curves, devs, p, cs, min(decay[p].values()))[0])
+              for p in POINTS}
+    # The fifth review's class-AB boosters, one inner pole each at fs 125 C and 139 MHz of unity gain
+    review = {n: booster_decay(REVIEW_UGF, pole) for n, pole in REVIEW_POLES.items()}
+    review_settle = settle_at(curves, devs, REVIEW_POINT, cs, min(review.values()))[0]
+    return {"need": need, "need_gain": need_gain, "core_point": core_point, "loads": loads, "found": found,
+            "decay": decay, "settle": settle, "review": review, "review_settle": review_settle}
+
+
+REVIEW_POINT = ("fs", 125.0)
+REVIEW_UGF = 139e6
+REVIEW_POLES = {"An": 75e6, "Ap": 87e6}

@@ -238,11 +238,11 @@ def division(curves: dict, devs: dict, point: tuple, boost: float = 0.0) -> floa
     return gm / (gm + gds)
 
 
-def settle_at(curves: dict, devs: dict, point: tuple, cs: float):
+def settle_at(curves: dict, devs: dict, point: tuple, cs: float, decay: float | None = None):
     c = capacitances(curves, devs, point, cs)
     op = devs["M_in"].op(curves, point)
     gm = op.gm_id * devs["M_in"].current * division(curves, devs, point, WINDOW_LOW)
-    return settling(gm / (2 * math.pi * c["c_out"]), c["beta"], op.gm_id, STEP, TOLERANCE), c
+    return settling(gm / (2 * math.pi * c["c_out"]), c["beta"], op.gm_id, STEP, TOLERANCE, decay), c
 
 
 def stack_needs(curves: dict, devs: dict) -> dict:
@@ -555,6 +555,7 @@ class Drive:
     scale: float = 1.0            # class-A output stage current over the compensation's
     clamp: float | None = None    # V under An's operating point at which its output is held
     both_ways: tuple = ()         # boosters whose output stage drives both ways
+    cover: float = 0.0            # sigmas of the receiving cascode's current that Ib also keeps
 
 
 OPTIONS = (
@@ -563,16 +564,32 @@ OPTIONS = (
     Drive("class A at four times the output current, Ib = Ip", scale=4.0),
     Drive("An clamped, Ap driving both ways, Ib keeping 5%", keep=KEEP, clamp=CLAMP, both_ways=("Ap",)),
     Drive("both driving both ways, Ib keeping 5%", keep=KEEP, both_ways=("Ap", "An")),
+    Drive("both driving both ways, Ib keeping 5% at 3 sigma of the references", keep=KEEP, both_ways=("Ap", "An"),
+          cover=3.0),
 )
 DRIVE = OPTIONS[4]
 
 
-def ib_for(drive: Drive, ip: float) -> float:
+def ib_for(drive: Drive, ip: float, sigma: float = 0.0) -> float:
     """Ib for a pair current: a fixed ratio, or the least (0.5 uA steps) that leaves the receiving cascode
-    `keep` of Ib."""
+    `keep` of Ib when its current is drive.cover times `sigma` (A) below its mean."""
     if drive.keep is None:
         return drive.ratio * ip
-    return math.ceil(ip / (1 - drive.keep) / 0.5e-6 - 1e-9) * 0.5e-6
+    return math.ceil((ip + drive.cover * sigma) / (1 - drive.keep) / 0.5e-6 - 1e-9) * 0.5e-6
+
+
+def receiving_sigma(curves: dict, devs: dict, avt: dict) -> float:
+    """1 sigma of the receiving NMOS cascode's current in a full step (A), at the worst point. It carries the
+    sink's current less the whole tail's, so it takes the sink reference's and the tail replica's errors
+    whole."""
+    sink, tail = devs["M_sink"], devs["M_tail"]
+
+    def sigma(d, fingers):
+        area = d.finger * d.l if d.fingers else d.w * d.l
+        return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
+    return max(math.hypot(sink.op(curves, p).gm_id * sigma(sink, SINK_REFERENCE_FINGERS) * sink.current,
+                          tail.op(curves, p).gm_id * sigma(tail, TAIL_REPLICA_FINGERS) * tail.current)
+               for p in POINTS)
 
 
 def receiving_current(ip: float, ib: float) -> float:
@@ -684,7 +701,7 @@ def reference_spread(avt: dict, ap_in: Device | None, an_cg: Device | None) -> f
 
 
 def reference_sigmas(curves: dict, devs: dict, avt: dict, sink_fingers: int | None = None,
-                     tail_fingers: int | None = None) -> dict:
+                     tail_fingers: int | None = None, points: tuple = POINTS) -> dict:
     """1 sigma of the output common mode (V) that the sink reference's and the tail replica's mismatch give at
     each one's worst point. The sources carry I_sink - Ip - I_an, so either current's error reaches them
     undivided and moves CMC by that error over the sources' gm."""
@@ -697,7 +714,7 @@ def reference_sigmas(curves: dict, devs: dict, avt: dict, sink_fingers: int | No
     for name, d, fingers, current in (("sink reference", sink, sink_fingers or SINK_REFERENCE_FINGERS, sink.current),
                                       ("tail replica", tail, tail_fingers or TAIL_REPLICA_FINGERS, tail.current / 2)):
         out[name] = max(d.op(curves, p).gm_id * sigma(d, fingers) * current
-                        / (src.op(curves, p).gm_id * src.current) for p in POINTS)
+                        / (src.op(curves, p).gm_id * src.current) for p in points)
     return out
 
 
@@ -705,9 +722,8 @@ def cm_error_term(curves: dict, devs: dict, avt: dict, ratio_errors: dict | None
                   ap_sigma: float = 0.0, an_sigma: float = 0.0) -> float:
     """The output common-mode error taken off both stacks (V): the output_cm_error row's 20 mV, the worst
     current-ratio error reaching the sources (as epsilon / (gm/Id) of the sources), and 3 sigma of the
-    VBIAS_CM replica's mismatch, of Ap's offset through the sources' gm/gds, and of An's offset through the
-    sinks' gm/gds, each at its worst point. reference_sigmas() gives the sink reference's and the tail
-    replica's, which this sizing does not take yet."""
+    VBIAS_CM replica's, the sink reference's and the tail replica's mismatch, of Ap's offset through the
+    sources' gm/gds, and of An's offset through the sinks' gm/gds, each at its worst point."""
     src, sink = devs["M_src"], devs["M_sink"]
     finger_area = (src.w / src.fingers if src.fingers else FINGER_MAX) * src.l
     sigma = cm_sigma(devs, avt, CM_REPLICA_FINGERS * finger_area)
@@ -716,7 +732,9 @@ def cm_error_term(curves: dict, devs: dict, avt: dict, ratio_errors: dict | None
     # An's offset moves the folding node, so the sink's current and with it what the sources must carry
     an = max(an_sigma * sink.op(curves, p).gm_id / sink.op(curves, p).gm_gds * sink.current / src.current
              / src.op(curves, p).gm_id for p in POINTS)
-    return CM_SYSTEMATIC + max(shift, CM_RATIO) + 3 * math.sqrt(sigma ** 2 + ap ** 2 + an ** 2)
+    refs = reference_sigmas(curves, devs, avt)
+    return CM_SYSTEMATIC + max(shift, CM_RATIO) + 3 * math.sqrt(
+        sigma ** 2 + ap ** 2 + an ** 2 + sum(x ** 2 for x in refs.values()))
 
 
 def cm_shift(curves: dict, devs: dict, ratio_errors: dict | None = None) -> dict:
@@ -955,7 +973,7 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     return rows
 
 
-SINK_REFERENCE_FINGERS = 2
+SINK_REFERENCE_FINGERS = 8   # sized for its mismatch: the sinks' error reaches the sources undivided
 TAIL_REPLICA_FINGERS = 1
 # The devices that take a bias branch's current from VDD. The sink reference and An's reference are fed by
 # PMOS mirror outputs, which stand for them here.
@@ -997,20 +1015,21 @@ def bias_network(s: Sizing) -> list:
 
     tail, pair, sink, casc_n = devs["M_tail"], devs["M_in"], devs["M_sink"], devs["M_casc_n"]
     sink_unit = sink.current / sink.fingers
+    sink_reference = _whole(SINK_REFERENCE_FINGERS * sink_unit / unit)   # IREF / 8 units
     tail_sink = replica("M_tr_sink", "tail replica's sink, at the folding node", sink,
                         _whole((tail.current / tail.fingers + unit) / sink_unit))
     rows = [
         mirror("M_iref", "IREF input diode", n, IREF_FINGERS),
         mirror("M_feed", "feed of the PMOS master", n, IREF_FINGERS),
         mirror("M_pref", "PMOS master diode", p, IREF_FINGERS),
-        mirror("M_p_sink_ref", "sink reference's current", p,
-               _whole(SINK_REFERENCE_FINGERS * sink_unit / unit) - AN_REFERENCE_UNITS),
+        mirror("M_p_sink_ref", "sink reference's current", p, sink_reference - AN_REFERENCE_UNITS),
         mirror("M_p_an_ref", "An reference's current", p, AN_REFERENCE_UNITS),
         mirror("M_p_tail_cg", "tail loop's load", p, 1),
         mirror("M_p_cm_ref", "VBIAS_CM loop's reference current", p, 4),
         mirror("M_p_incm", "VINCM level shift's current", p, 3),
         mirror("M_n_incm", "VINCM diode's current", n, 2),
-        replica("M_sr_casc", "sink reference's cascode replica", casc_n, 1),
+        replica("M_sr_casc", "sink reference's cascode replica", casc_n,
+                _whole((sink_reference - AN_REFERENCE_UNITS) * unit / (casc_n.current / casc_n.fingers))),
         tail_sink,
         Device("M_tr_cg", "tail loop's common-gate device", n, casc_n.l, unit, unit / FINGER_MIN, count=1,
                finger=FINGER_MIN, fingers=1, block="bias"),

@@ -84,22 +84,35 @@ class Settling:
         return self.slew + self.linear
 
 
-def settling(ugf: float, beta: float, gm_id: float, step: float, tolerance: float) -> Settling:
+def settling(ugf: float, beta: float, gm_id: float, step: float, tolerance: float,
+             decay: float | None = None) -> Settling:
     """Slewing then single-pole settling of a differential step, on one half of the circuit.
 
     The pair steers its whole tail while the error at its input exceeds Id/gm, so each output slews at
     Id/C = 2 pi ugf / (gm/Id) until it is (Id/gm) / beta from its final value, then settles with
-    tau = 1 / (2 pi beta ugf) to tolerance times the step.
+    tau = 1 / (2 pi beta ugf) to tolerance times the step. A booster whose loop decays slower than beta ugf
+    (decay, Hz, from booster_decay) sets tau instead, since its doublet then settles last.
     """
     positive(ugf=ugf, beta=beta, gm_id=gm_id, step=step, tolerance=tolerance)
+    if decay is not None:
+        positive(decay=decay)
     if beta > 1:
         raise AnalysisError(f"beta must not exceed 1, got {beta!r}")
     half, error = step / 2, tolerance * step / 2
     rate = 2 * math.pi * ugf / gm_id
     start = min(half, 1 / (gm_id * beta))
     slew = (half - start) / rate
-    linear = max(0.0, math.log(start / error)) / (2 * math.pi * beta * ugf)
+    linear = max(0.0, math.log(start / error)) / (2 * math.pi * min(beta * ugf, decay or math.inf))
     return Settling(ugf, slew, linear, rate)
+
+
+def booster_decay(ugf: float, pole: float) -> float:
+    """The slower decay rate (Hz) of a booster's loop closed around its cascode, one pole at its unity-gain
+    frequency and one at `pole` (Hz): the real part of s^2 + p s + w_b p = 0."""
+    positive(ugf=ugf, pole=pole)
+    if pole < 4 * ugf:
+        return pole / 2
+    return pole / 2 - math.sqrt(pole ** 2 / 4 - ugf * pole)
 
 
 def ugf_for(time: float, beta: float, gm_id: float, step: float, tolerance: float) -> float:

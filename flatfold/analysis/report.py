@@ -68,7 +68,8 @@ def cases(s: design.Sizing, rows: list, bal: dict, window: dict, v_incm: dict, c
 
 
 NARROW_VSD = 0.5      # V, both drains of the review's narrow tail replica
-REFERENCE_TRIAL = 8   # sink-reference fingers that the references' mismatch is shown at beside the sizing's
+REFERENCE_BEFORE = 2  # sink-reference fingers of the schematic that the op bench's mismatch run measured
+MEASURED = {"commit": "28d466b", "out_cm_sigma": 6.36e-3, "current_sigma": 30.9e-6}   # doc/ota.md
 
 
 def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
@@ -113,7 +114,8 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     settle = {p: design.settle_at(curves, devs, p, s.cs)[0] for p in POINTS}
     steps = {p: design.step_at(curves, devs, bst, design.DRIVE, p, settle[p].slew, bal, s.load_j, s.load_l)
              for p in POINTS}
-    options = {o.name: option(curves, s, o, bal) for o in design.OPTIONS}
+    receive_sigma = design.receiving_sigma(curves, devs, avt)
+    options = {o.name: option(curves, s, o, bal, receive_sigma) for o in design.OPTIONS}
     pole = {p: design.poles(curves, full, p, s.cs) for p in POINTS}
     noise = {p: design.noise_at(curves, devs, p, s.cs) for p in POINTS}
     gains = {p: design.gain(curves, devs, p) for p in POINTS}
@@ -124,7 +126,10 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     shift = design.current_shift(curves, devs, avt, spread["bottom"])
     mismatch_rows = {n: (design.reference_sigmas(curves, devs, avt, n),
                          max(design.current_shift(curves, devs, avt, spread["bottom"], n).values()))
-                     for n in (design.SINK_REFERENCE_FINGERS, REFERENCE_TRIAL)}
+                     for n in (REFERENCE_BEFORE, design.SINK_REFERENCE_FINGERS)}
+    typical = ("tt", 27.0)
+    mismatch_tt = (design.reference_sigmas(curves, devs, avt, REFERENCE_BEFORE, points=(typical,)),
+                   design.current_shift(curves, devs, avt, spread["bottom"], REFERENCE_BEFORE)[typical])
     alloc = design.allocation(curves, s, bst, design.bias_branches(support), shift=shift)
     load_l, load_j = design.pull_up(curves, devs, bal)
     if (load_l, load_j) != (s.load_l, s.load_j):
@@ -141,14 +146,16 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
             "boosters": design.booster_ranges(curves, devs, bal["v_source"], bal["v_fold"]),
             "settle": settle, "steps": steps, "options": options, "poles": pole, "noise": noise,
             "gain": gains, "dc_gain": dc_gains, "bst": bst, "windows": windows, "allocation": alloc, "load_j": load_j,
-            "support": support, "full": full, "study": study,
+            "support": support, "full": full, "study": study, "receive_sigma": receive_sigma,
+            "mismatch_tt": mismatch_tt,
             "mismatch": mismatch_rows}
 
 
-def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict) -> dict:
+def option(curves: dict, s: design.Sizing, drive: design.Drive, bal: dict, sigma: float = 0.0) -> dict:
     """One way of carrying a full step at the sizing's Ip: its worst cascode current, booster excursions,
-    recovery and settling, and its current."""
-    ib = design.ib_for(drive, s.ip)
+    recovery and settling, and its current. `sigma` is the receiving cascode's current's, from the
+    references' mismatch."""
+    ib = design.ib_for(drive, s.ip, sigma)
     j = design.densities(s.devices)
     devs = design.fingered_core(design.core(s.ip, ib, j, s.i_an))
     bst = design.boosters_for(curves, {**devs, "M_an_cg": design.Device(
@@ -376,7 +383,8 @@ def render(r: dict, run: str) -> str:
           "Each device needs Vds >= Vdsat + 50 mV at every point. The output common-mode error is taken off "
           f"both stacks, {bal['cm_error'] * 1e3:.1f} mV in all: the 20 mV of the output_cm_error row, the "
           f"replicas' worst ratio error above ({new_v * 1e3:.1f} mV, with {design.CM_RATIO * 1e3:g} mV allowed "
-          "while sizing), and 3 sigma of the VBIAS_CM replica's mismatch against the sources, of Ap's offset "
+          "while sizing), and 3 sigma of the VBIAS_CM replica's, the sink reference's and the tail replica's "
+          "mismatch against their devices, of Ap's offset "
           "through gm/gds of the sources and of An's through gm/gds of the sinks, from the kit's coefficients. "
           "The top stack is judged at the high "
           "output VCM + 0.25 V + error, the bottom stack at the low output VCM - 0.25 V - error.", "",
@@ -504,7 +512,15 @@ def render(r: dict, run: str) -> str:
                 if cheapest == design.DRIVE.name else "")
              + (", and it fits inside 600 uA." if r["options"][cheapest]["fits"] else
                 ", but it needs more than the 600 uA of the current row." if cheapest == design.DRIVE.name
-                else "")), ""]
+                else "")), "",
+          f"The sink reference's and the tail replica's mismatch give the receiving cascode's current "
+          f"{r['receive_sigma'] * 1e6:.1f} uA of sigma at its worst point, from the kit's coefficient over the "
+          f"references' and their devices' gate areas. At 3 sigma the option we take leaves it "
+          f"{(s.ib - s.ip - 3 * r['receive_sigma']) * 1e6:.1f} uA, so it "
+          + ("keeps conducting." if s.ib - s.ip - 3 * r["receive_sigma"] > 0 else
+             "cuts off in the dies beyond about "
+             f"{(s.ib - s.ip) / r['receive_sigma']:.1f} sigma. The last option keeps 5% of Ib there, at the "
+             "current it shows. The settle bench runs on mismatch samples to measure it."), ""]
     rows = []
     for p in POINTS:
         x = steps[p]
@@ -732,7 +748,7 @@ def inner_nodes(st: dict) -> list:
     short = {n: x for n, x in found.items() if x["score"] < 1}
     if not short:
         L += ["Both boosters meet every rule at every point.", ""]
-        return L
+        return L + settling_with_boosters(st)
     for name, x in short.items():
         b = x["booster"]
         ugf = design.worst({p: b.ugf[p] / st["need"][p] for p in POINTS}, min)
@@ -743,6 +759,7 @@ def inner_nodes(st: dict) -> list:
               + ", ".join(f"{v:.2f} ({n}, at {_pt(p)})" for n, (p, v) in slow.items())
               + f" times its unity-gain frequency, its gain {g[1]:+.1f} dB over its need at {_pt(g[0])}, and its "
               f"least peak {min(min(v) for v in b.peak.values()) * 1e6:.1f} uA."]
+    L += settling_with_boosters(st)
     L += ["", "Within the search no booster of these topologies meets the four rules at once. The unity-gain "
           "frequency is the first stage's gain times the output stage's gm over the cascode gate's capacitance, "
           "and X's pole is X's conductance over its capacitance, so their product is the first stage's "
@@ -752,6 +769,31 @@ def inner_nodes(st: dict) -> list:
           "stage's gm comes with the pull-up's gate at W. The boosters' currents above are the "
           "study's, not a sizing, and the current allocation below keeps the sizing's booster rows. The boosters "
           "issue decides the topology and the loads.", ""]
+    return L
+
+
+def settling_with_boosters(st: dict) -> list:
+    """Each point's settling with the slower booster loop's decay in place of beta ugf where it is slower."""
+    rows = []
+    for p in POINTS:
+        plain, boosted = st["settle"][p]
+        rows.append((p[0], f"{p[1]:g}", f"{st['need'][p] / design.WINDOW_LOW / 1e6:.0f}",
+                     *(f"{st['decay'][p][n] / 1e6:.0f}" for n in st["found"]), f"{plain.total * 1e9:.2f}",
+                     f"{boosted.total * 1e9:.2f}"))
+    L = ["Each booster's loop around its cascode has its unity-gain frequency and its lowest inner pole. Where "
+         "that pole is under four times the unity-gain frequency the loop rings and decays at half the pole, "
+         "and above it at its slower real root. Where the slower booster decays slower than beta w_u its "
+         "doublet settles last, and its decay takes beta w_u's place in the linear settling:", ""]
+    L += _table(["section", "T (C)", "beta w_u (MHz)", *(f"{n} decay (MHz)" for n in st["found"]),
+                 "settling (ns)", "with the boosters (ns)"], rows)
+    p = boosters.REVIEW_POINT
+    rv = st["review_settle"]
+    L += [f"At {_pt(p)} the fifth review's class-AB boosters, inner poles at "
+          + " and ".join(f"{v / 1e6:.0f} MHz ({n})" for n, v in boosters.REVIEW_POLES.items())
+          + f" under {boosters.REVIEW_UGF / 1e6:.0f} MHz of unity gain, decay at "
+          + " and ".join(f"{v / 1e6:.1f} MHz ({n})" for n, v in st["review"].items())
+          + f", and this estimate settles the step in {rv.total * 1e9:.1f} ns. The review's behavioural "
+          "simulation of those boosters took 27.3 to 34.0 ns at the 125 C points.", ""]
     return L
 
 
@@ -771,14 +813,18 @@ def reference_mismatch(r: dict) -> list:
          "Together these are the current row's reference-driven shift.", ""]
     L += _table(["sink reference fingers", "tail replica fingers", "sink reference, 1 sigma (mV)",
                  "tail replica, 1 sigma (mV)", "both at 3 sigma (mV)", "current shift, 3 sigma (uA)"], rows)
-    now, trial = r["mismatch"][design.SINK_REFERENCE_FINGERS], r["mismatch"][REFERENCE_TRIAL]
-    L += [f"At the sizing's {design.SINK_REFERENCE_FINGERS} sink-reference fingers the two references alone move "
-          f"the output common mode by {3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, against the "
-          "20 mV of output_cm_mismatch, and the error term of the headroom table does not take them yet. "
-          f"{REFERENCE_TRIAL} fingers give {3 * math.hypot(*trial[0].values()) * 1e3:.1f} mV, "
-          + ("inside" if 3 * math.hypot(*trial[0].values()) < 0.020 else "still outside")
-          + " the row, at the cost of their current. The schematic and the error term follow when the sizing "
-          "takes them.", ""]
+    before, now = r["mismatch"][REFERENCE_BEFORE], r["mismatch"][design.SINK_REFERENCE_FINGERS]
+    tt_sigmas, tt_shift = r["mismatch_tt"]
+    L += [f"At the {REFERENCE_BEFORE} sink-reference fingers that the schematic first had, the two references move "
+          f"the output common mode by {3 * math.hypot(*before[0].values()) * 1e3:.1f} mV at 3 sigma, against the "
+          f"20 mV of output_cm_mismatch. At tt 27 C that is {math.hypot(*tt_sigmas.values()) * 1e3:.2f} mV of "
+          f"sigma and {tt_shift / 3 * 1e6:.1f} uA of current sigma, against "
+          f"{MEASURED['out_cm_sigma'] * 1e3:.2f} mV and {MEASURED['current_sigma'] * 1e6:.1f} uA over the op bench's "
+          f"30 mismatch samples of that schematic (doc/ota.md, signoff at commit {MEASURED['commit']}), which "
+          "also hold the other references' mismatch.", "",
+          f"The sizing takes {design.SINK_REFERENCE_FINGERS} fingers, which give "
+          f"{3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, and the headroom table's error term "
+          "counts both references.", ""]
     return L
 
 
