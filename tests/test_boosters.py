@@ -139,3 +139,32 @@ def test_a_booster_faster_than_beta_ugf_leaves_it():
 def test_a_decay_of_no_frequency_fails(ugf, pole):
     with pytest.raises(AnalysisError):
         equations.booster_decay(ugf, pole)
+
+
+# SINK REFERENCE IN WHOLE UNITS
+
+def sink(per_finger):
+    return design.Device("M_sink", "", "nfet_01v8_lvt", 0.5, 100 * per_finger, 0.3e-6, finger=4.99, fingers=100)
+
+
+def test_eight_fingers_on_whole_units_are_kept():
+    assert design.sink_reference_fingers(sink(1.25e-6)) == 8
+
+
+def test_the_least_count_on_whole_units_is_taken():
+    # 1.496 uA a finger: 8 fingers are 9.57 units, 10 are 11.97
+    assert design.sink_reference_fingers(sink(1.496e-6)) == 10
+
+
+def test_just_inside_the_unit_error_is_kept():
+    assert design.sink_reference_fingers(sink(1.25e-6 * 1.0099)) == 8
+
+
+def test_just_past_the_unit_error_moves_on():
+    # 1.112 units a finger: 8 fingers lie 1.17% off 9 units, 9 fingers 0.08% off 10
+    assert design.sink_reference_fingers(sink(1.25e-6 * 1.112)) == 9
+
+
+def test_no_count_on_whole_units_takes_the_nearest():
+    # 1.07 units a finger: 8 to 12 fingers lie 5.1, 3.8, 2.8, 2.0 and 1.2% off whole units
+    assert design.sink_reference_fingers(sink(1.25e-6 * 1.07)) == 12

@@ -234,7 +234,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M_p_sink_ref
 L=4
 W=4.96
 nf=1
-mult=8
+mult=10
 ad=0.7192 as=0.7192
 pd=5.25 ps=5.25
 nrd=0 nrs=0
@@ -524,7 +524,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 0 0 0 {name=M_sr_casc
 L=0.35
 W=4.92
 nf=1
-mult=7
+mult=8
 ad=0.7134 as=0.7134
 pd=5.21 ps=5.21
 nrd=0 nrs=0
@@ -540,7 +540,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=M_sink_ref
 L=0.5
 W=4.99
 nf=1
-mult=8
+mult=10
 ad=0.72355 as=0.72355
 pd=5.28 ps=5.28
 nrd=0 nrs=0

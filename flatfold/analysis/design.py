@@ -587,7 +587,7 @@ def receiving_sigma(curves: dict, devs: dict, avt: dict) -> float:
     def sigma(d, fingers):
         area = d.finger * d.l if d.fingers else d.w * d.l
         return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
-    return max(math.hypot(sink.op(curves, p).gm_id * sigma(sink, SINK_REFERENCE_FINGERS) * sink.current,
+    return max(math.hypot(sink.op(curves, p).gm_id * sigma(sink, sink_reference_fingers(sink)) * sink.current,
                           tail.op(curves, p).gm_id * sigma(tail, TAIL_REPLICA_FINGERS) * tail.current)
                for p in POINTS)
 
@@ -711,7 +711,8 @@ def reference_sigmas(curves: dict, devs: dict, avt: dict, sink_fingers: int | No
         area = d.finger * d.l if d.fingers else d.w * d.l
         return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
     out = {}
-    for name, d, fingers, current in (("sink reference", sink, sink_fingers or SINK_REFERENCE_FINGERS, sink.current),
+    for name, d, fingers, current in (("sink reference", sink, sink_fingers or sink_reference_fingers(sink),
+                                       sink.current),
                                       ("tail replica", tail, tail_fingers or TAIL_REPLICA_FINGERS, tail.current / 2)):
         out[name] = max(d.op(curves, p).gm_id * sigma(d, fingers) * current
                         / (src.op(curves, p).gm_id * src.current) for p in points)
@@ -788,7 +789,7 @@ def current_shift(curves: dict, devs: dict, avt: dict, an_spread: float, sink_fi
     replica's error only moves current between the tail and the sources."""
     sink, pair = devs["M_sink"], devs["M_in"]
     area = sink.finger * sink.l if sink.fingers else sink.w * sink.l
-    sigma_vth = avt[sink.device] * math.sqrt(1 / ((sink_fingers or SINK_REFERENCE_FINGERS) * area)
+    sigma_vth = avt[sink.device] * math.sqrt(1 / ((sink_fingers or sink_reference_fingers(sink)) * area)
                                              + 1 / (sink.w * sink.l))
     out = {}
     for p in POINTS:
@@ -955,7 +956,7 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     rows += [tail_ref, pair_ref]
 
     sink = devs["M_sink"]
-    rows.append(replica("M_sink_ref", "sink reference", sink, SINK_REFERENCE_FINGERS))
+    rows.append(replica("M_sink_ref", "sink reference", sink, sink_reference_fingers(sink)))
 
     src, casc = devs["M_src"], devs["M_casc_p"]
     cm = replica("M_cm_src", "VBIAS_CM replica, source", src, CM_REPLICA_FINGERS)
@@ -973,7 +974,21 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
     return rows
 
 
-SINK_REFERENCE_FINGERS = 8   # sized for its mismatch: the sinks' error reaches the sources undivided
+SINK_REFERENCE_FINGERS = 8   # least, sized for its mismatch: the sinks' error reaches the sources undivided
+UNIT_ERROR = 0.01            # most that a reference's current may lie off whole IREF / 8 units
+
+
+def sink_reference_fingers(sink: Device) -> int:
+    """The least sink-reference fingers from SINK_REFERENCE_FINGERS whose current lies within UNIT_ERROR of
+    whole IREF / 8 units, since its PMOS feed is whole units; the nearest of the next four where none does."""
+    unit = IREF / IREF_FINGERS
+    per_finger = sink.current / sink.fingers if sink.fingers else sink.density * FINGER_MAX
+
+    def error(n):
+        units = n * per_finger / unit
+        return abs(max(1, round(units)) - units) / units
+    tried = range(SINK_REFERENCE_FINGERS, SINK_REFERENCE_FINGERS + 5)
+    return next((n for n in tried if error(n) <= UNIT_ERROR), min(tried, key=error))
 TAIL_REPLICA_FINGERS = 1
 # The devices that take a bias branch's current from VDD. The sink reference and An's reference are fed by
 # PMOS mirror outputs, which stand for them here.
@@ -1015,7 +1030,7 @@ def bias_network(s: Sizing) -> list:
 
     tail, pair, sink, casc_n = devs["M_tail"], devs["M_in"], devs["M_sink"], devs["M_casc_n"]
     sink_unit = sink.current / sink.fingers
-    sink_reference = _whole(SINK_REFERENCE_FINGERS * sink_unit / unit)   # IREF / 8 units
+    sink_reference = _whole(sink_reference_fingers(sink) * sink_unit / unit)   # IREF / 8 units
     tail_sink = replica("M_tr_sink", "tail replica's sink, at the folding node", sink,
                         _whole((tail.current / tail.fingers + unit) / sink_unit))
     rows = [

@@ -126,7 +126,7 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
     shift = design.current_shift(curves, devs, avt, spread["bottom"])
     mismatch_rows = {n: (design.reference_sigmas(curves, devs, avt, n),
                          max(design.current_shift(curves, devs, avt, spread["bottom"], n).values()))
-                     for n in (REFERENCE_BEFORE, design.SINK_REFERENCE_FINGERS)}
+                     for n in (REFERENCE_BEFORE, design.sink_reference_fingers(devs["M_sink"]))}
     typical = ("tt", 27.0)
     mismatch_tt = (design.reference_sigmas(curves, devs, avt, REFERENCE_BEFORE, points=(typical,)),
                    design.current_shift(curves, devs, avt, spread["bottom"], REFERENCE_BEFORE)[typical])
@@ -813,7 +813,8 @@ def reference_mismatch(r: dict) -> list:
          "Together these are the current row's reference-driven shift.", ""]
     L += _table(["sink reference fingers", "tail replica fingers", "sink reference, 1 sigma (mV)",
                  "tail replica, 1 sigma (mV)", "both at 3 sigma (mV)", "current shift, 3 sigma (uA)"], rows)
-    before, now = r["mismatch"][REFERENCE_BEFORE], r["mismatch"][design.SINK_REFERENCE_FINGERS]
+    fingers = design.sink_reference_fingers(r["sizing"].devices["M_sink"])
+    before, now = r["mismatch"][REFERENCE_BEFORE], r["mismatch"][fingers]
     tt_sigmas, tt_shift = r["mismatch_tt"]
     L += [f"At the {REFERENCE_BEFORE} sink-reference fingers that the schematic first had, the two references move "
           f"the output common mode by {3 * math.hypot(*before[0].values()) * 1e3:.1f} mV at 3 sigma, against the "
@@ -822,7 +823,8 @@ def reference_mismatch(r: dict) -> list:
           f"{MEASURED['out_cm_sigma'] * 1e3:.2f} mV and {MEASURED['current_sigma'] * 1e6:.1f} uA over the op bench's "
           f"30 mismatch samples of that schematic (doc/ota.md, signoff at commit {MEASURED['commit']}), which "
           "also hold the other references' mismatch.", "",
-          f"The sizing takes {design.SINK_REFERENCE_FINGERS} fingers, which give "
+          f"The sizing takes {fingers} fingers, the least from {design.SINK_REFERENCE_FINGERS} whose current lies "
+          f"within {design.UNIT_ERROR * 100:g}% of whole mirror units, which give "
           f"{3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, and the headroom table's error term "
           "counts both references.", ""]
     return L
