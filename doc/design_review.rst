@@ -339,8 +339,9 @@ changes, B budgets) with the impact.
        sizing is repeated from their figures.
      - The schematic showed it. With the folding node's current division in the model (DR-66) the sizing that
        settles needs Ip = 120 uA and 660 uA in all at fs and 125 C (``make analysis`` at commit 10abdf6), and the
-       schematic draws up to 638.4 uA without the boosters (``signoff run -v signoff/ota.toml`` at commit
-       28d466b). Open: ``ota:spec:current/schematic``, and the analysis after the fifth review.
+       schematic drew up to 638.4 uA without the boosters (``signoff run -v signoff/ota.toml`` at commit
+       28d466b). With the references' mismatch in the headroom the sizing needs Ip = 140 uA and the schematic
+       draws 746.0 uA (``signoff run -v signoff/ota.toml`` at commit 09038d0). Open: ``ota:spec:current/schematic``.
    * - DR-39 The hand analysis' phase margin counts a pole that the differential signal does not pass.
      - The analysis gave 46 deg at ss and 125 C from the folding and source-node poles. The PMOS sources'
        gates sit on CMC, so the node between each source and its cascode carries no differential signal
@@ -545,11 +546,12 @@ changes, B budgets) with the impact.
        set by a diode that copies the pull-down. A search finds the least current that keeps every inner pole
        at 1.5 times the booster's own unity-gain frequency. Sections 1 and 8.
      - open. No booster of these topologies meets 1.4 beta w_u, the 1.5 w_b poles, the full-scale gain and
-       5 uA each way at once. The best found score 0.90 (Ap, its unity-gain frequency 0.90 of the need at sf
-       125 C) and 0.98 (An, 0.2 dB short of its gain at fs 125 C), at 136.0 and 58.5 uA a booster
-       (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea). The settling estimate does not take the inner poles yet. The boosters
-       issue decides the topology and the loads. ``tests/test_boosters.py`` holds the pole rule just under and
-       just over 1.5 w_b.
+       5 uA each way at once. At the sizing that counts the references' mismatch the best found score 0.76
+       (Ap, its unity-gain frequency 0.76 of the need at ff 125 C) and 0.84 (An, 0.84 at sf -40 C), at 162.0 and
+       52.3 uA a booster (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). The settling estimate now takes the slower booster's
+       decay where it is slower than beta w_u. It gives 32.1 ns for the review's boosters at fs 125 C, where the
+       review's simulation took 27.3 to 34.0 ns at 125 C. The boosters issue decides the topology and the
+       loads. ``tests/test_boosters.py`` holds the pole rule just under and just over 1.5 w_b, and the decay.
    * - DR-56 Class-A booster outputs at the sized currents.
      - Output stages of 3.26 uA (Ap) and 1.91 uA (An) pulling hard one way only settled in 39.0 to 42.7 ns at
        fs and ss 125 C (the fifth review).
@@ -557,9 +559,9 @@ changes, B budgets) with the impact.
      - Each booster's output is a push-pull pair: the pull-down on X, the pull-up on W through a floating
        driver, the quiescent current set by the X diode that copies the pull-down, and 5 uA or more each way
        with a gate at its limit. Section 1.
-     - open in the analysis' study: quiescent 2.0 uA (Ap) and 1.5 uA (An), least peaks 24 and 86 uA (Ap) and
-       6 and 23 uA (An) down and up (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea). The study's currents are not a sizing while
-       DR-55 stands, and the DC loop that holds the pull-up's quiescent current is drawn with the boosters.
+     - open in the analysis' study: quiescent 2.0 uA in each, least peaks 24 and 129 uA (Ap) and 34 and 25 uA
+       (An) down and up (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). The study's currents are not a sizing while DR-55
+       stands, and the DC loop that holds the pull-up's quiescent current is drawn with the boosters.
    * - DR-57 The current margin is smaller than a reference's error moves.
      - fs 125 C 1.14 V with An's reference at +12.6 mV: the core drew 4.8 uA more against 2 uA of margin (the
        fifth review).
@@ -567,9 +569,10 @@ changes, B budgets) with the impact.
      - The allocation carries a row of the references' 3-sigma shift at its worst point: the sink reference's
        ratio error, which the sources carry, and An's reference at its spread through the sinks' and the
        pair's output conductance. Section 8.
-     - open: the shift is 96.8 uA at 2 sink-reference fingers and 50.4 uA at 8, and the allocation totals 757 uA
-       at fs 125 C (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). The analysis gives one sink's sigma as 4.3% against the review's 5.9% over
-       30 seeds. ``tests/test_boosters.py`` refuses a total whose shift lands 1 nA past 600 uA.
+     - open: the shift is 55.1 uA at the sizing's ten sink-reference fingers, and the allocation totals 873 uA
+       at fs 125 C (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). At tt 27 C the analysis gives 15.6 uA of current
+       sigma, the op bench 17.6 uA over 30 mismatch samples (``signoff run -v signoff/ota.toml`` at commit 09038d0). ``tests/test_boosters.py``
+       refuses a total whose shift lands 1 nA past 600 uA.
    * - DR-58 Replica ratios depend on how the netlist draws a device.
      - The sink reference against the sink with total W and nf read 1.0084 at ss 125 C and 0.9834 at sf -40 C, and
        per finger with mult 1.0000 at every point (the fifth review).
@@ -577,10 +580,11 @@ changes, B budgets) with the impact.
      - The schematic and the analysis' device and replica runs draw every device one instance a finger with
        mult and m, from the sizing table's finger and count. Section 1.
      - handled: ``tests/test_schematic.py::test_schematic_is_the_sizing``, the op bench's ratios per finger (the
-       tail's 0.9981 to 0.9989 and the sinks' 0.9977 to 1.0000, ``signoff run -v signoff/ota.toml`` at commit
-       28d466b), and ``tests/test_replicas.py`` on the sink reference's pair at ss 125 C. Every replica reads
-       1.000 at every point per finger, where the tail replica drawn as total W read 0.971 to 1.035 and the sink
-       reference 0.983 to 1.017 (doc/hand-analysis.md, ``make analysis`` at commit 37792d5).
+       tail's 1.000 to 1.002 and the sinks' 0.9973 to 0.9997, ``signoff run -v signoff/ota.toml`` at commit
+       09038d0), and ``tests/test_replicas.py`` on the sink reference's pair at ss 125 C. Every replica reads
+       1.000 at every point per finger, where drawn as total W the tail replica read 0.973 to 1.034 and the
+       ten-finger sink reference 0.997 to 1.003 (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). The
+       two-finger sink reference read 0.983 to 1.017 that way (``make analysis`` at commit 37792d5).
    * - DR-61 The LVS-format netlist is simulated.
      - With lvs_netlist set, xschem writes nf=1 m=94 and no mult, ad, as, pd or ps. A 16-finger device then shows
        the mismatch of one finger, and each folding node lacks about 100 fF of junction.
@@ -594,10 +598,15 @@ changes, B budgets) with the impact.
      - One instance a finger at tt 27 C 1.2 V over 30 seeds, the 2-finger sink reference and the 1-finger tail
        replica moved CMC - VBIAS_CM by -25.1 to +24.7 mV against +-20 mV (the fifth review).
      - blocks output_cm_mismatch
-     - The analysis gives each reference's output common-mode sigma from the kit's coefficient and gate areas,
-       and the sink-reference fingers that bring both inside the row. Sections 1 and 7.
-     - open: the analysis gives 23.0 mV at 3 sigma at 2 sink-reference fingers and 13.9 mV at 8 (doc/hand-analysis.md,
-       ``make analysis`` at commit 37792d5). The sizing, its headroom error term, Ib and the schematic do not take the 8 fingers yet.
+     - The sink reference takes the least fingers from eight whose current lies on whole mirror units, ten at
+       this sizing, and the headroom error term counts it and the tail replica. Ib at 3 sigma of the receiving
+       cascode's current is shown as an option. Sections 1 and 7.
+     - handled in the sizing and the schematic: the analysis gives 24.3 mV at 3 sigma for two fingers and
+       13.3 mV for ten (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). The op bench's 30 samples read 5.47 mV of
+       output common-mode sigma at the DC point against 6.36 mV with two fingers (``signoff run -v signoff/ota.toml`` at commit 09038d0).
+       Open: Ib. The receiving cascode's current has 17.6 uA of sigma, mostly the one-finger tail replica's,
+       so at 3 sigma it cuts off, and keeping 5% of Ib there takes Ib = 203.5 uA. The settle bench's mismatch
+       samples measure it. The clocked row stands on ``ota:spec:output_cm_mismatch``.
    * - DR-63 The class-AB pull-ups cannot be turned down at fs 125 C.
      - pfet_01v8_lvt at L 0.5 leaks 0.068 to 0.075 uA/um at Vsg = 0, above the loads' 0.05 uA/um, so the four
        output stages drew 15.1 to 17.7 uA against 11.4 uA (the fifth review).
@@ -605,18 +614,18 @@ changes, B budgets) with the impact.
      - Each pull-up takes the length and density of least gate capacitance per ampere that runs at three times
        its worst off-state leakage and keeps its Vdsat 25 mV under VDD less the booster's highest output, from
        sweeps at L 0.5, 0.75 and 1.0. Section 1.
-     - handled in the analysis: Ap's pull-up at L 0.75 and 0.10 uA/um over a 0.026 uA/um floor, An's at L 0.5 and
-       1.00 over 0.085 (doc/hand-analysis.md, ``make analysis`` at commit 37792d5). Ap's keeps 0 mV over its 25 mV at fs 125 C. The 50 mV of
-       the stacks is not met there at any length. ``tests/test_boosters.py`` refuses a pull-up just under three
-       times its leakage.
+     - open: An's pull-up runs at L 0.5 um and 1.00 uA/um over a 0.085 uA/um floor. No Ap pull-up keeps the
+       25 mV at fs 125 C, where Ap's output reaches 1.033 V. The nearest, L 1.0 um at 0.05 uA/um over a
+       0.014 uA/um floor, is 4 mV short (doc/hand-analysis.md, ``make analysis`` at commit 09038d0). ``tests/test_boosters.py`` refuses a
+       pull-up just under three times its leakage.
    * - DR-64 The pull-up's gate is a second node inside each booster.
      - The pull-up gates were 71 to 90 fF (Ap) and 41 to 52 fF (An), and An's level shifter put that node at
        170 MHz at fs 125 C (the fifth review).
      - open risk
      - Node W counts the pull-up's gate and the driver's terminals, and the driver's current is the least that
        holds W's pole at 1.5 times the booster's unity-gain frequency. Section 1.
-     - open with DR-55: W holds 1.51 times at worst in both boosters, with drivers of 34.0 (Ap) and 13.0 uA
-       (An) (doc/hand-analysis.md, ``make analysis`` at commit 6ae53ea).
+     - open with DR-55: W holds 1.16 (Ap) and 1.52 (An) times at worst with drivers of 40.0 and 6.25 uA
+       (doc/hand-analysis.md, ``make analysis`` at commit 09038d0).
    * - DR-65 The extracted OTA's transients do not fit in 60 minutes.
      - A proxy of about 1,230 per-finger instances took 81.5 s for 300 ns at 50 ps, so settle and op at 30 points
        and 30 samples came to about 122 CPU minutes against about 60 left on 2 cores.
@@ -636,18 +645,18 @@ changes, B budgets) with the impact.
        crossover. The sizing that settles in 18 ns then needs Ip = 120 uA and 660 uA in all, 60 uA over the row
        (``make analysis`` at commit 10abdf6). The schematic is drawn at that sizing, and its open-loop ugf with
        the gates held lies within 7% of the analysis'.
-     - open: ``ota:spec:current/schematic``, 638.4 uA at fs 125 C 1.26 V without the boosters (``signoff run -v
-       signoff/ota.toml`` at commit 28d466b).
+     - open: ``ota:spec:current/schematic``, 746.0 uA at fs 125 C 1.26 V without the boosters (``signoff run -v signoff/ota.toml`` at commit 09038d0).
        ``tests/test_analysis.py::test_folding_node_keeps_a_share_of_the_signal_current`` holds the model.
    * - DR-67 The cascode gates' driving impedance lowers ugf and the nondominant pole.
      - The stand-in generators hold the cascode gates through 10 to 20 k ohm. Against the same schematic with each
        gate net on 1 F, ugf is 18 to 19% and f135 24 to 26% lower at tt 27 C, ss 125 C and fs 125 C, 1.14 V (a run
-       of benches/ac.sp with the gates held, outside the project's decks). The schematic's ugf reads 103.0 MHz at
-       fs 125 C.
+       of benches/ac.sp with the gates held, outside the project's decks). The schematic's ugf read 103.0 MHz at
+       fs 125 C, and at the wider cascodes of the sizing after the fifth review 96.7 MHz against the analysis'
+       121 MHz (``signoff run -v signoff/ota.toml`` at commit 09038d0).
      - open risk, ugf and phase margin
      - None here. The boosters' output stages drive these gates with a few uA, so their output impedance at the
        OTA's ugf belongs in the boosters' analysis.
-     - open: the boosters and their benches. doc/ota.md gives the comparison.
+     - open: the boosters and their benches, and ``ota:spec:ugf/schematic``. doc/ota.md gives the comparison.
    * - DR-68 The hand analysis' unboosted gain left out the cascodes' body effect and their Vds at the DC point.
      - At tt 27 C the schematic read 35.5 dB at the DC point against 31.4 dB. The cascodes' gmb adds 17 to 19% to
        their gain, and they see about 0.45 V there, beyond the 0.3 V of the sweeps.

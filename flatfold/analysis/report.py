@@ -68,8 +68,8 @@ def cases(s: design.Sizing, rows: list, bal: dict, window: dict, v_incm: dict, c
 
 
 NARROW_VSD = 0.5      # V, both drains of the review's narrow tail replica
-REFERENCE_BEFORE = 2  # sink-reference fingers of the schematic that the op bench's mismatch run measured
-MEASURED = {"commit": "28d466b", "out_cm_sigma": 6.36e-3, "current_sigma": 30.9e-6}   # doc/ota.md
+REFERENCE_BEFORE = 2  # sink-reference fingers of the schematic before the references were sized for mismatch
+MEASURED = {"commit": "09038d0", "out_cm_sigma": 5.47e-3, "current_sigma": 17.6e-6}   # doc/ota.md
 
 
 def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
@@ -128,8 +128,8 @@ def evaluate(k: kitmod.Kit, curves: dict, out: Path) -> dict:
                          max(design.current_shift(curves, devs, avt, spread["bottom"], n).values()))
                      for n in (REFERENCE_BEFORE, design.sink_reference_fingers(devs["M_sink"]))}
     typical = ("tt", 27.0)
-    mismatch_tt = (design.reference_sigmas(curves, devs, avt, REFERENCE_BEFORE, points=(typical,)),
-                   design.current_shift(curves, devs, avt, spread["bottom"], REFERENCE_BEFORE)[typical])
+    mismatch_tt = (design.reference_sigmas(curves, devs, avt, points=(typical,)),
+                   design.current_shift(curves, devs, avt, spread["bottom"])[typical])
     alloc = design.allocation(curves, s, bst, design.bias_branches(support), shift=shift)
     load_l, load_j = design.pull_up(curves, devs, bal)
     if (load_l, load_j) != (s.load_l, s.load_j):
@@ -818,15 +818,15 @@ def reference_mismatch(r: dict) -> list:
     tt_sigmas, tt_shift = r["mismatch_tt"]
     L += [f"At the {REFERENCE_BEFORE} sink-reference fingers that the schematic first had, the two references move "
           f"the output common mode by {3 * math.hypot(*before[0].values()) * 1e3:.1f} mV at 3 sigma, against the "
-          f"20 mV of output_cm_mismatch. At tt 27 C that is {math.hypot(*tt_sigmas.values()) * 1e3:.2f} mV of "
-          f"sigma and {tt_shift / 3 * 1e6:.1f} uA of current sigma, against "
+          f"20 mV of output_cm_mismatch. The sizing takes {fingers} fingers, the least from "
+          f"{design.SINK_REFERENCE_FINGERS} whose current lies within {design.UNIT_ERROR * 100:g}% of whole mirror "
+          f"units, which give {3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, and the headroom table's "
+          "error term counts both references.", "",
+          f"At tt 27 C the two references give {math.hypot(*tt_sigmas.values()) * 1e3:.2f} mV of sigma in the "
+          f"output common mode and {tt_shift / 3 * 1e6:.1f} uA in the current, against "
           f"{MEASURED['out_cm_sigma'] * 1e3:.2f} mV and {MEASURED['current_sigma'] * 1e6:.1f} uA over the op bench's "
-          f"30 mismatch samples of that schematic (doc/ota.md, signoff at commit {MEASURED['commit']}), which "
-          "also hold the other references' mismatch.", "",
-          f"The sizing takes {fingers} fingers, the least from {design.SINK_REFERENCE_FINGERS} whose current lies "
-          f"within {design.UNIT_ERROR * 100:g}% of whole mirror units, which give "
-          f"{3 * math.hypot(*now[0].values()) * 1e3:.1f} mV at 3 sigma, and the headroom table's error term "
-          "counts both references.", ""]
+          f"30 mismatch samples of the schematic at this sizing (doc/ota.md, `signoff run` at commit "
+          f"{MEASURED['commit']}). The samples also hold the other references' and mirrors' mismatch.", ""]
     return L
 
 

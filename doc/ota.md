@@ -45,10 +45,11 @@ gives the PMOS outputs. The long L keeps each output within a few percent of its
 that it sees. The replicas below copy the devices they stand for finger by finger, so each ratio holds at every
 corner whatever the absolute current.
 
-- **Sinks.** The sink reference, two sink fingers, stands under one NMOS cascode finger whose gate is on the
-  internal cascode bias VGN_B, and the reference's gate is on the cascode's drain. Its drain then sits where
-  the core's folding nodes sit, so the sinks carry its current per finger at every point. It carries 5 uA, the
-  2.5 uA of its cascode and the 2.5 uA of An's reference.
+- **Sinks.** The sink reference, ten sink fingers, stands under eight NMOS cascode fingers whose gate is on the
+  internal cascode bias VGN_B, and the reference's gate is on the cascodes' drain. Its drain then sits where
+  the core's folding nodes sit, so the sinks carry its current per finger at every point. It carries 15 uA,
+  the 12.5 uA of its cascodes and the 2.5 uA of An's reference. Ten fingers are the least from eight, the count that
+  its mismatch asks, whose current lies on whole mirror fingers.
 - **Tail.** One tail finger over six pair fingers, the pair's gate on VINCM, is the tail replica. Its current
   flows into six sink fingers at the folding node's voltage, beside one NMOS common-gate device that carries
   the difference up to VBP_TAIL, where one mirror finger pulls 1.25 uA. VBP_TAIL is that node, so the loop
@@ -94,54 +95,62 @@ through 1 TH shifted by VINCM - VCM, so the inputs sit at the OTA's own VINCM, a
 
 ## Measured
 
-From `signoff run -v signoff/ota.toml` at commit 28d466b, which ended in `SIGNOFF OPEN ota (not signed off): 1
-passed; open: spec, faults`. Each range is over the 30 points.
+From `signoff run -v signoff/ota.toml` at commit 09038d0, which ended in `SIGNOFF OPEN ota (not signed off): 1
+passed; open: spec, faults`, after ota:spec:ugf/schematic joined signoff/pending. Each range is over the 30
+points.
 
 | figure | least | greatest | limit |
 |---|---|---|---|
-| dc_gain_db, unboosted | 34.86 at ff -40 C 1.14 V | 38.03 | 70 (row dc_gain) |
-| ugf_mhz | 103.0 at fs 125 C 1.14 V | 152.6 | 100 (row ugf) |
-| pm_deg | 70.48 at ss 125 C 1.26 V | 74.62 | 60 (row phase_margin) |
-| f135_mhz | 283.9 at fs 125 C 1.14 V | 460.7 | |
-| i_total_ua | 586.8 | 638.4 at fs 125 C 1.26 V | 600 (row current) |
-| margin_mv | 2.74, M_sink_n at ff 27 C 1.14 V | | 0 |
-| vincm_v | 0.128 at sf -40 C 1.14 V | 0.626 at fs 125 C 1.26 V | |
-| vincm_margin_mv | 180.3 at ss -40 C 1.14 V | | 0 |
-| tail_ratio | 0.9981 | 0.9989 | |
-| sink_ratio | 0.9977 | 1.0000 | |
-| tail_sink_ratio | 0.9957 | 1.0110 | |
-| source_ratio | 0.9823 at fs 125 C 1.26 V | 1.0200 at sf -40 C 1.14 V | |
-| fold_out_mv | -11.74 | 9.85 at ss 125 C 1.26 V | 0 |
-| source_out_mv | -69.23 | 45.63 at fs 125 C 1.14 V | 0 |
-| ref_fold_out_mv | -13.79 | 10.59 at ss 125 C 1.26 V | 0 |
-| ref_source_out_mv | -69.09 | 55.91 at fs 125 C 1.14 V | 0 |
-| dc_out_cm_mv | -2.69 at sf 125 C 1.14 V | 0.44 | |
+| dc_gain_db, unboosted | 35.00 at ff -40 C 1.14 V | 38.13 | 70 (row dc_gain) |
+| ugf_mhz | 96.7 at fs 125 C 1.14 V | 145.5 | 100 (row ugf) |
+| pm_deg | 68.47 at ss 125 C 1.26 V | 72.66 | 60 (row phase_margin) |
+| f135_mhz | 235.6 at fs 125 C 1.14 V | 380.6 | |
+| i_total_ua | 685.1 | 746.0 at fs 125 C 1.26 V | 600 (row current) |
+| margin_mv | 10.46 at sf -40 C 1.14 V | | 0 |
+| vincm_v | 0.132 at sf -40 C 1.14 V | 0.635 at fs 125 C 1.26 V | |
+| vincm_margin_mv | 186.5 at ss -40 C 1.14 V | | 0 |
+| tail_ratio | 1.000 | 1.002 | |
+| sink_ratio | 0.9973 | 0.9997 | |
+| tail_sink_ratio | 0.9826 | 0.9953 | |
+| source_ratio | 1.056 at fs 125 C 1.26 V | 1.095 at sf -40 C 1.14 V | |
+| fold_out_mv | -31.65 | 24.53 at ss 125 C 1.26 V | 0 |
+| source_out_mv | -65.88 | 52.38 at fs 125 C 1.14 V | 0 |
+| ref_fold_out_mv | -34.59 | 26.44 at ss 125 C 1.26 V | 0 |
+| ref_source_out_mv | -69.89 | 63.17 at fs 125 C 1.14 V | 0 |
+| dc_out_cm_mv | -7.67 at sf 125 C 1.14 V | -4.30 | |
 
-The least margin is always a sink's or a replica sink's, whose drain sits at the folding node's voltage. The
-ratios of the tail and the sinks stay within 0.5% of one and the source replica's within 1.8%, so the output
-common mode at the DC point lies within 2.7 mV of VCM. The folding node leaves its band at 125 C by up to
-9.9 mV, and the sources' drains theirs at 1.14 V and 125 C by up to 45.6 mV. Both are the stand-in generators'
-doing, since their Vgs differences grow with temperature.
+The sizing of the analysis after the fifth review counts both references' mismatch in the headroom and so
+runs the pair at 140 uA a side, where the earlier sizing ran 120 uA. The current rose from 638.4 to 746.0 uA.
+
+- **ugf.** The unboosted ugf falls to 96.7 MHz at fs 125 C 1.14 V, where the analysis gives 121 MHz with the
+  cascode gates held ideally. The stand-in generators hold the wider cascodes' gates through the same 10 to
+  20 kohm as before (DR-67), and the gap grew from 13% to 20%. The boosters drive those gates next.
+- **The sources' current.** Without An drawn, the sources carry An's 17.6 uA as well as Ib. The VBIAS_CM loop
+  holds its replica at the current of the earlier sizing, so the source replica reads 1.056 to 1.095 and the
+  output common mode sits 4.3 to 7.7 mV under VCM. The loop's current follows the sizing with the boosters.
 
 The op bench also ran on the 30 mismatch samples at tt of output_cm_mismatch. It prints no clocked figure yet,
 so the row is open, but the DC point shows what the references' mismatch does:
 
 | figure | mean | sigma | least | greatest |
 |---|---|---|---|---|
-| i_total_ua | 618.4 | 30.9 | 571.3 | 683.3 |
-| margin_mv | 0.95 | 6.51 | -13.33 | 10.03 |
-| tail_ratio | 0.986 | 0.039 | 0.903 | 1.053 |
-| sink_ratio | 1.003 | 0.057 | 0.903 | 1.107 |
-| source_ratio | 1.017 | 0.082 | 0.839 | 1.173 |
-| dc_out_cm_mv | -2.63 | 6.36 | -14.25 | 9.67 |
+| i_total_ua | 719.0 | 17.6 | 693.6 | 759.4 |
+| margin_mv | 16.55 | 8.22 | -6.34 | 29.82 |
+| tail_ratio | 0.988 | 0.039 | 0.905 | 1.055 |
+| sink_ratio | 0.999 | 0.028 | 0.951 | 1.052 |
+| source_ratio | 1.090 | 0.075 | 0.929 | 1.206 |
+| dc_out_cm_mv | -6.94 | 5.47 | -15.61 | 3.04 |
 
-The two-finger sink reference and the one-finger tail replica move the core by 6% and 4% sigma, as the fifth
-review's DR-62 found. The analysis after the fifth review sizes the references for it.
+With two sink-reference fingers (commit 28d466b) the same samples gave 5.7% of sink ratio sigma, 30.9 uA of
+current sigma and 6.36 mV of output common-mode sigma. Ten fingers bring them to 2.8%, 17.6 uA and 5.47 mV. The
+one-finger tail replica, 3.9% sigma, now moves the core most. The hand analysis gives 4.03 mV and 15.6 uA at tt
+27 C from the sink reference and the tail replica alone.
 
 ## Against the hand analysis
 
-At tt 27 C and at each stack's worst point (ss 125 C for the NMOS stack, fs 125 C for the PMOS stack), all at
-1.14 V, the analysis of commit 10abdf6 against the schematic of the run above:
+This comparison is of the earlier sizing, Ip = 120 uA with two sink-reference fingers. At tt 27 C and at each
+stack's worst point (ss 125 C for the NMOS stack, fs 125 C for the PMOS stack), all at 1.14 V, the analysis of
+commit 10abdf6 against the schematic of `signoff run -v signoff/ota.toml` at commit 28d466b:
 
 | figure | tt 27 C | ss 125 C | fs 125 C |
 |---|---|---|---|
@@ -192,14 +201,13 @@ Three model corrections came out of this comparison, each in the analysis' code 
 
 ## Open
 
-- The current reads 638.4 uA at fs 125 C 1.26 V on the schematic without the boosters, and 25 of 30 points
-  are over 600 uA.
-  The corrected sizing needs Ip = 120 uA. The drawn bias network's supply branches take 52 uA and its stand-in
-  generators 22.5 uA, where the allocation of the fourth review had 40 uA for the bias. The analysis after the
-  fifth review reallocates it.
-- The gain is 34.9 to 38.0 dB unboosted. The boosters bring the rest.
+- The current reads 746.0 uA at fs 125 C 1.26 V on the schematic without the boosters, and every point is over
+  600 uA. The analysis after the fifth review totals 873 uA with the boosters' earlier rows and the
+  references' 3-sigma shift, and its study of the boosters' inner nodes finds no booster that meets its rules
+  at a current that fits.
+- The ugf is 96.7 MHz at fs 125 C 1.14 V with the stand-in generators on the cascode gates.
+- The gain is 35.0 to 38.1 dB unboosted. The boosters bring the rest.
 - The inner nodes stand outside their bands at 125 C while the stand-in generators set them. The boosters
-  hold them at REF_AN and REF_AP, which stand outside by up to 10.6 and 55.9 mV here.
-- The cascode gates' driving impedance costs ugf and the nondominant pole. The boosters' output stages drive
-  those gates next, with a few uA each, so their impedance at the OTA's ugf belongs in the boosters' analysis.
+  hold them at REF_AN and REF_AP, which stand outside by up to 26.4 and 63.2 mV here.
+- The VBIAS_CM loop's current is the earlier sizing's, so the output common mode sits up to 7.7 mV under VCM.
 - Rows of the clocked steady state, settling, the windows and the layout stand on signoff/pending.
