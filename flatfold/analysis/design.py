@@ -578,18 +578,21 @@ def ib_for(drive: Drive, ip: float, sigma: float = 0.0) -> float:
     return math.ceil((ip + drive.cover * sigma) / (1 - drive.keep) / 0.5e-6 - 1e-9) * 0.5e-6
 
 
+def reference_vth_sigma(avt: dict, d: Device, fingers: int) -> float:
+    """Threshold sigma (V) of `fingers` fingers of `d` against the whole of `d`."""
+    area = d.finger * d.l if d.fingers else d.w * d.l
+    return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
+
+
 def receiving_sigma(curves: dict, devs: dict, avt: dict) -> float:
     """1 sigma of the receiving NMOS cascode's current in a full step (A), at the worst point. It carries the
     sink's current less the whole tail's, so it takes the sink reference's and the tail replica's errors
     whole."""
     sink, tail = devs["M_sink"], devs["M_tail"]
-
-    def sigma(d, fingers):
-        area = d.finger * d.l if d.fingers else d.w * d.l
-        return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
-    return max(math.hypot(sink.op(curves, p).gm_id * sigma(sink, sink_reference_fingers(sink)) * sink.current,
-                          tail.op(curves, p).gm_id * sigma(tail, TAIL_REPLICA_FINGERS) * tail.current)
-               for p in POINTS)
+    sink_sigma = reference_vth_sigma(avt, sink, sink_reference_fingers(sink))
+    tail_sigma = reference_vth_sigma(avt, tail, TAIL_REPLICA_FINGERS)
+    return max(math.hypot(sink.op(curves, p).gm_id * sink_sigma * sink.current,
+                          tail.op(curves, p).gm_id * tail_sigma * tail.current) for p in POINTS)
 
 
 def receiving_current(ip: float, ib: float) -> float:
@@ -706,15 +709,11 @@ def reference_sigmas(curves: dict, devs: dict, avt: dict, sink_fingers: int | No
     each one's worst point. The sources carry I_sink - Ip - I_an, so either current's error reaches them
     undivided and moves CMC by that error over the sources' gm."""
     src, sink, tail = devs["M_src"], devs["M_sink"], devs["M_tail"]
-
-    def sigma(d, fingers):
-        area = d.finger * d.l if d.fingers else d.w * d.l
-        return avt[d.device] * math.sqrt(1 / (fingers * area) + 1 / (d.w * d.l))
     out = {}
     for name, d, fingers, current in (("sink reference", sink, sink_fingers or sink_reference_fingers(sink),
                                        sink.current),
                                       ("tail replica", tail, tail_fingers or TAIL_REPLICA_FINGERS, tail.current / 2)):
-        out[name] = max(d.op(curves, p).gm_id * sigma(d, fingers) * current
+        out[name] = max(d.op(curves, p).gm_id * reference_vth_sigma(avt, d, fingers) * current
                         / (src.op(curves, p).gm_id * src.current) for p in points)
     return out
 
@@ -788,9 +787,7 @@ def current_shift(curves: dict, devs: dict, avt: dict, an_spread: float, sink_fi
     sinks' and the pair's output conductance turn that into current that the sources carry too. The tail
     replica's error only moves current between the tail and the sources."""
     sink, pair = devs["M_sink"], devs["M_in"]
-    area = sink.finger * sink.l if sink.fingers else sink.w * sink.l
-    sigma_vth = avt[sink.device] * math.sqrt(1 / ((sink_fingers or sink_reference_fingers(sink)) * area)
-                                             + 1 / (sink.w * sink.l))
+    sigma_vth = reference_vth_sigma(avt, sink, sink_fingers or sink_reference_fingers(sink))
     out = {}
     for p in POINTS:
         o_s, o_i = sink.op(curves, p), pair.op(curves, p)
@@ -903,21 +900,6 @@ def booster_ranges(curves: dict, devs: dict, v_source: float, v_fold: float, loa
                    "an_common_gate": common_gate, "out_low": tail.vdsat + MARGIN,
                    "out_high": VDD - load.vdsat - MARGIN}
     return rows
-
-
-def output_room(rows: dict) -> dict:
-    """At each point, the least room between a booster's output and the limits of its output stage."""
-    return {p: min(x["out_high"] - x["ap_out"], x["ap_out"] - x["out_low"], x["out_high"] - x["an_out"],
-                   x["an_out"] - x["out_low"]) for p, x in rows.items()}
-
-
-def load_density(curves: dict, devs: dict, v_source: float, v_fold: float) -> float | None:
-    """The highest density of the boosters' PMOS loads at which both outputs fit at every point."""
-    fit = None
-    for j in DENSITIES:
-        if min(output_room(booster_ranges(curves, devs, v_source, v_fold, j)).values()) >= 0:
-            fit = j
-    return fit
 
 
 def _whole(x: float) -> int:
