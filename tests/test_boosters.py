@@ -35,24 +35,24 @@ def test_a_pole_just_under_one_and_a_half_times_the_ugf_fails():
 
 def test_a_pull_up_at_three_times_its_leakage_holds():
     curves = leaky({POINTS[0]: 25e-9})
-    assert boosters.guarded(curves, boosters.PullUp(0.75, 75e-9, 0, POINTS[0], 0, POINTS[0]))
+    assert design.guarded(curves, design.PullUp(0.75, 75e-9, 0, POINTS[0], 0, POINTS[0]))
 
 
 def test_a_pull_up_just_under_three_times_its_leakage_is_refused():
     curves = leaky({POINTS[0]: 25e-9})
-    assert not boosters.guarded(curves, boosters.PullUp(0.75, 74.99e-9, 0, POINTS[0], 0, POINTS[0]))
+    assert not design.guarded(curves, design.PullUp(0.75, 74.99e-9, 0, POINTS[0], 0, POINTS[0]))
 
 
 @pytest.mark.parametrize("first, second", [(25e-9, 10e-9), (10e-9, 25e-9)])
 def test_leakage_takes_the_worst_point_in_either_order(first, second):
-    point, leak = boosters.leakage(leaky({POINTS[0]: first, POINTS[1]: second}), "pfet_01v8_lvt", 0.75)
+    point, leak = design.leakage(leaky({POINTS[0]: first, POINTS[1]: second}), "pfet_01v8_lvt", 0.75)
     assert leak == max(first, second)
     assert point == (POINTS[0] if first > second else POINTS[1])
 
 
 def test_a_missing_length_fails():
     with pytest.raises(KeyError):
-        boosters.leakage(leaky({}), "pfet_01v8_lvt", 1.0)
+        design.leakage(leaky({}), "pfet_01v8_lvt", 1.0)
 
 
 # SCORE

@@ -4,40 +4,22 @@ import itertools
 import math
 from dataclasses import dataclass
 
-from .design import (AN_LOAD_J, BOOSTER_J, MARGIN, POINTS, VDD, WINDOW_LOW, Device, booster_ranges, fingered,
-                     gain, microvolts, poles, settle_at, worst)
+from .design import (AN_LOAD_J, BOOSTER_J, MARGIN, POINTS, VDD, WINDOW_LOW, Device, PullUp, booster_ranges, fingered,
+                     gain, poles, pull_up_for, settle_at, worst)
 from .devices import DeviceError
 from .equations import AnalysisError, booster_decay
 
 POLE_OVER = 1.5       # least pole of a booster's inner node over the booster's unity-gain frequency
 PEAK = 5e-6           # A, least current of each output device with its gate driven to its limit
-LEAK_GUARD = 3.0      # least quiescent density of a pull-up over its off-state leakage density
-# V of a pull-up's Vds over its Vdsat at the booster's highest output. Half the stacks' MARGIN: Ap's output
-# comes within 0.13 V of VDD at fs 125 C, and the booster's full-scale gain at every point covers what the
-# pull-up's lower output resistance costs there.
-PULL_UP_MARGIN = 0.025
 INNER_WIRE = 5e-15    # F on each inner node beside its devices, until extraction gives it
 PULL_DOWN_J = 1e-6    # A/um of the pull-downs and of the diodes that copy them
 FOLD_DENSITIES = (0.5e-6, 2e-6)    # A/um tried for Ap's fold sources, cascodes and mirror and An's load cascode
 FOLDS = (0.0625, 0.125, 0.25, 0.5)                 # Ap's fold branch current over its pair device's
 MIRROR_LEFT = 0.8     # most of a fold branch that X's diode takes from Ap's mirror output
 DRIVER_J = 2e-6       # A/um of the pull-up drivers
-AP_LOAD_J = 0.5e-6    # A/um of Ap's first-stage PMOS mirror
 INPUT_DENSITIES = (0.25e-6, 0.5e-6, 1e-6, 2e-6)       # A/um tried for Ap's input pair
-PULL_UP_LENGTHS = (0.5, 0.75, 1.0)
-PULL_UP_DENSITIES = tuple(x * 0.01e-6 for x in range(2, 101))
 QUIESCENT = tuple(x * 1e-6 for x in (1, 1.5, 2, 3, 4, 6, 8))   # A
 RATIOS = (0.05, 0.1, 0.2, 0.3, 0.5)              # X diode's current over the input device's
-
-
-@dataclass(frozen=True)
-class PullUp:
-    l: float
-    density: float        # A/um at the quiescent current
-    leak: float           # A/um at Vsg = 0, at its worst point
-    leak_point: tuple
-    headroom: float       # V over Vdsat + PULL_UP_MARGIN at the booster's highest output, least over the points
-    headroom_point: tuple
 
 
 @dataclass(frozen=True)
@@ -55,7 +37,7 @@ class Booster:
     pull_up: PullUp
     devices: tuple        # Device rows of one booster, count = devices of the name in one booster
     ugf: dict             # point -> Hz
-    poles: dict           # point -> {"X": Hz, "W": Hz}
+    poles: dict           # point -> inner node -> Hz
     gain_db: dict         # point -> dB at full-scale output
     peak: dict            # point -> (pull-down, pull-up) A with the gate driven to its limit
     fold: float = 1.0     # Ap's fold branch current over its pair device's
@@ -67,47 +49,8 @@ class Booster:
         return 2 * self.input * (1 + self.fold) if self.name == "Ap" else self.input * (1 + self.ratio)
 
     @property
-    def replica(self) -> float:
-        return sum(d.current * d.count for d in self.devices if d.copies and d.name.endswith("_ref"))
-
-    @property
     def total(self) -> float:
-        return self.first + self.iq + self.driver + self.replica
-
-
-def leakage(curves: dict, device: str, l: float) -> tuple:
-    """The worst point's off-state drain current per um, gate on source, |Vds| 0.3 V."""
-    return worst({p: curves[(device, l, p[0], p[1], "vds300")].at_vgs(0.0).id for p in POINTS})
-
-
-def pull_up_for(curves: dict, highest: dict) -> PullUp:
-    """The pull-up with the least gate capacitance per ampere at its worst point whose quiescent density is
-    LEAK_GUARD times its off-state leakage and whose Vdsat keeps PULL_UP_MARGIN below VDD less the booster's
-    highest output at each point. Where none keeps that margin, the one that comes nearest, whose negative
-    headroom the analysis shows."""
-    fits, near = None, None
-    for l in PULL_UP_LENGTHS:
-        leak_point, leak = leakage(curves, "pfet_01v8_lvt", l)
-        for j in PULL_UP_DENSITIES:
-            if round(j * 1e12) < round(LEAK_GUARD * leak * 1e12):
-                continue
-            ops = {p: curves[("pfet_01v8_lvt", l, p[0], p[1], "vds150")].at_current(j) for p in POINTS}
-            room_point, room = worst({p: VDD - highest[p] - ops[p].vdsat - PULL_UP_MARGIN for p in POINTS}, min)
-            up = PullUp(l, j, leak, leak_point, room, room_point)
-            cost = max(o.cgg for o in ops.values()) / j
-            if microvolts(room) >= 0 and (fits is None or cost < fits[0]):
-                fits = (cost, up)
-            if near is None or room > near.headroom:
-                near = up
-    if fits is None and near is None:
-        raise AnalysisError("no pull-up length and density holds three times its leakage")
-    return fits[1] if fits else near
-
-
-def guarded(curves: dict, pull_up: PullUp) -> bool:
-    """A pull-up's quiescent density against LEAK_GUARD times its off-state leakage, in whole pA/um."""
-    _, leak = leakage(curves, "pfet_01v8_lvt", pull_up.l)
-    return round(pull_up.density * 1e12) >= round(LEAK_GUARD * leak * 1e12)
+        return self.first + self.iq + self.driver
 
 
 def pole_over(pole: float, ugf: float) -> bool:

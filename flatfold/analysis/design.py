@@ -506,6 +506,59 @@ def self_load(curves: dict, w_booster: float) -> float:
     return 3 * 2 * math.pi * w_booster * BOOSTER_GAIN1 / gm_id * drains / BOOSTER_J
 
 
+LEAK_GUARD = 3.0      # least quiescent density of a pull-up over its off-state leakage density
+# V of a pull-up's Vds over its Vdsat at the booster's highest output, half the stacks' MARGIN, since Ap's
+# output comes within about 0.1 V of VDD at fs 125 C.
+PULL_UP_MARGIN = 0.025
+PULL_UP_LENGTHS = (0.5, 0.75, 1.0)
+PULL_UP_DENSITIES = tuple(x * 0.01e-6 for x in range(2, 101))
+
+
+@dataclass(frozen=True)
+class PullUp:
+    l: float
+    density: float        # A/um at the quiescent current
+    leak: float           # A/um at Vsg = 0, at its worst point
+    leak_point: tuple
+    headroom: float       # V over Vdsat + PULL_UP_MARGIN at the booster's highest output, least over the points
+    headroom_point: tuple
+
+
+def leakage(curves: dict, device: str, l: float) -> tuple:
+    """The worst point's off-state drain current per um, gate on source, |Vds| 0.3 V."""
+    return worst({p: curves[(device, l, p[0], p[1], "vds300")].at_vgs(0.0).id for p in POINTS})
+
+
+def pull_up_for(curves: dict, highest: dict) -> PullUp:
+    """The pull-up with the least gate capacitance per ampere at its worst point whose quiescent density is
+    LEAK_GUARD times its off-state leakage and whose Vdsat keeps PULL_UP_MARGIN below VDD less the booster's
+    highest output at each point. Where none keeps that margin, the one that comes nearest, whose negative
+    headroom the analysis shows."""
+    fits, near = None, None
+    for l in PULL_UP_LENGTHS:
+        leak_point, leak = leakage(curves, "pfet_01v8_lvt", l)
+        for j in PULL_UP_DENSITIES:
+            if round(j * 1e12) < round(LEAK_GUARD * leak * 1e12):
+                continue
+            ops = {p: curves[("pfet_01v8_lvt", l, p[0], p[1], "vds150")].at_current(j) for p in POINTS}
+            room_point, room = worst({p: VDD - highest[p] - ops[p].vdsat - PULL_UP_MARGIN for p in POINTS}, min)
+            up = PullUp(l, j, leak, leak_point, room, room_point)
+            cost = max(o.cgg for o in ops.values()) / j
+            if microvolts(room) >= 0 and (fits is None or cost < fits[0]):
+                fits = (cost, up)
+            if near is None or room > near.headroom:
+                near = up
+    if fits is None and near is None:
+        raise AnalysisError("no pull-up length and density holds three times its leakage")
+    return fits[1] if fits else near
+
+
+def guarded(curves: dict, pull_up: PullUp) -> bool:
+    """A pull-up's quiescent density against LEAK_GUARD times its off-state leakage, in whole pA/um."""
+    _, leak = leakage(curves, "pfet_01v8_lvt", pull_up.l)
+    return round(pull_up.density * 1e12) >= round(LEAK_GUARD * leak * 1e12)
+
+
 def mirror_drift(curves: dict, device: str, l: float, j: float) -> dict:
     """Output over reference current of a plain mirror whose output sits at |Vds| 0.3 V, at each point."""
     out = {}
@@ -637,8 +690,7 @@ def _strong(curves: dict, device: str, point: tuple, width: float, vdsat_other: 
 
 
 def pull_up(curves: dict, devs: dict, bal: dict) -> tuple:
-    """(L, density) of the pull-up that holds both boosters' highest outputs, as boosters.pull_up_for picks it."""
-    from .boosters import pull_up_for
+    """(L, density) of the pull-up that holds both boosters' highest outputs, as pull_up_for picks it."""
     ranges = booster_ranges(curves, devs, bal["v_source"], bal["v_fold"])
     up = pull_up_for(curves, {p: max(r["ap_out"], r["an_out"]) for p, r in ranges.items()})
     return up.l, up.density
@@ -932,7 +984,7 @@ def support(s: Sizing, bst: dict, drive: Drive | None = None) -> list:
 
     # one tail finger, and the pair part in the whole number of its fingers nearest that current
     tail, pair = devs["M_tail"], devs["M_in"]
-    tail_ref = replica("M_tail_ref", "tail replica, tail part", tail, 1)
+    tail_ref = replica("M_tail_ref", "tail replica, tail part", tail, TAIL_REPLICA_FINGERS)
     pair_ref = replace(replica("M_in_ref", "tail replica, pair part", pair,
                                _whole(tail_ref.current / (pair.current / pair.fingers))), current=tail_ref.current)
     rows += [tail_ref, pair_ref]

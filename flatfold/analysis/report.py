@@ -713,8 +713,8 @@ def inner_nodes(st: dict) -> list:
          f"{boosters.STEP * 1e6:g} uA steps up to {boosters.CURRENT_CAP * 1e6:g} uA. Where none meets all, we "
          f"take the least current within {(1 - boosters.NEAR) * 100:g}% of the best score found.", "",
          "Each pull-up is the length and density of least gate capacitance per ampere that runs at "
-         f"{boosters.LEAK_GUARD:g} times its off-state leakage or more and keeps its Vdsat "
-         f"{boosters.PULL_UP_MARGIN * 1e3:g} mV under VDD less the booster's highest output.", ""]
+         f"{design.LEAK_GUARD:g} times its off-state leakage or more and keeps its Vdsat "
+         f"{design.PULL_UP_MARGIN * 1e3:g} mV under VDD less the booster's highest output.", ""]
     rows = []
     for name, x in found.items():
         u = x["booster"].pull_up
