@@ -20,6 +20,10 @@ DRIVER_J = 2e-6       # A/um of the pull-up drivers
 INPUT_DENSITIES = (0.25e-6, 0.5e-6, 1e-6, 2e-6)       # A/um tried for Ap's input pair
 QUIESCENT = tuple(x * 1e-6 for x in (1, 1.5, 2, 3, 4, 6, 8))   # A
 RATIOS = (0.05, 0.1, 0.2, 0.3, 0.5)              # X diode's current over the input device's
+# the fifth review's class-AB boosters, one inner pole each under 139 MHz of unity gain at fs 125 C
+REVIEW_POINT = ("fs", 125.0)
+REVIEW_UGF = 139e6
+REVIEW_POLES = {"An": 75e6, "Ap": 87e6}
 
 
 @dataclass(frozen=True)
@@ -59,7 +63,7 @@ def pole_over(pole: float, ugf: float) -> bool:
 
 
 def _devices(name: str, input_current: float, input_density: float, ratio: float, iq: float, driver: float,
-             pull_up: PullUp, l_down: float = 0.5, fold: float = 1.0, fold_j: float = 0.5e-6) -> dict:
+             pull_up: PullUp, fold: float = 1.0, fold_j: float = 0.5e-6) -> dict:
     """One booster's devices. Ap folds its NMOS pair into PMOS cascodes, one side into X and the other into an
     NMOS mirror whose output sinks at X. An's common-gate device drains into X under a cascoded PMOS load. X's
     diode carries `ratio` of the input device's current, Ap's fold branches `fold` of it."""
@@ -82,9 +86,9 @@ def _devices(name: str, input_current: float, input_density: float, ratio: float
                 Device("M_an_cg_load", "An common-gate load", p, 0.5, input_current + dio, AN_LOAD_J, count=1,
                        **block),
                 Device("M_an_lc", "An load cascode", p, 0.5, input_current + dio, fold_j, count=1, **block)]
-    rows += [Device(f"M_{tag}_dio", f"{name} node X diode, copy of the pull-down", n, l_down, dio, PULL_DOWN_J,
+    rows += [Device(f"M_{tag}_dio", f"{name} node X diode, copy of the pull-down", n, 0.5, dio, PULL_DOWN_J,
                     count=1, mode="diode", **block),
-             Device(f"M_{tag}_dn", f"{name} pull-down", n, l_down, iq, PULL_DOWN_J, count=1, mode="vds300", **block),
+             Device(f"M_{tag}_dn", f"{name} pull-down", n, 0.5, iq, PULL_DOWN_J, count=1, mode="vds300", **block),
              Device(f"M_{tag}_up", f"{name} pull-up", p, pull_up.l, iq, pull_up.density, count=1, mode="vds300",
                     **block),
              Device(f"M_{tag}_drv_n", f"{name} pull-up driver, NMOS", n, 0.5, driver / 2, DRIVER_J, count=1, **block),
@@ -227,9 +231,10 @@ def _fit(curves: dict, name: str, c_load: dict, need: dict, pull_up: PullUp, iq:
         i_in, driver = grow
 
     # trim each in STEP while its nodes still hold
-    while i_in > STEP and short(i_in, driver)[0] <= 1 and short(i_in - STEP, driver)[0] <= 1:
+    first, gate = short(i_in, driver)
+    while first <= 1 and i_in > STEP and short(i_in - STEP, driver)[0] <= 1:
         i_in -= STEP
-    while driver > STEP and short(i_in, driver)[1] <= 1 and short(i_in, driver - STEP)[1] <= 1:
+    while gate <= 1 and driver > STEP and short(i_in, driver - STEP)[1] <= 1:
         driver -= STEP
     devs = build(i_in, driver)
     ugf, poles, gain = _evaluate(curves, name, devs, c_load)
@@ -263,13 +268,8 @@ def study(curves: dict, devs: dict, cs: float, v_source: float, v_fold: float) -
                  for n, x in found.items()} for p in POINTS}
     settle = {p: (settle_at(curves, devs, p, cs)[0], settle_at(curves, devs, p, cs, min(decay[p].values()))[0])
               for p in POINTS}
-    # The fifth review's class-AB boosters, one inner pole each at fs 125 C and 139 MHz of unity gain
     review = {n: booster_decay(REVIEW_UGF, pole) for n, pole in REVIEW_POLES.items()}
     review_settle = settle_at(curves, devs, REVIEW_POINT, cs, min(review.values()))[0]
     return {"need": need, "need_gain": need_gain, "core_point": core_point, "loads": loads, "found": found,
             "decay": decay, "settle": settle, "review": review, "review_settle": review_settle}
 
-
-REVIEW_POINT = ("fs", 125.0)
-REVIEW_UGF = 139e6
-REVIEW_POLES = {"An": 75e6, "Ap": 87e6}
