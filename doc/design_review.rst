@@ -723,3 +723,8 @@ changes, B budgets) with the impact.
      - Each form runs alone a seed, as signoff draws its samples, with fixed seeds.
      - ``tests/test_netlist_form.py``. The one-deck arrangement is not a test case, and its 0.69 is named in this
        row.
+   * - DR-76 Four binding rows that the unboosted schematic fails stood on pending as not built only.
+     - settling, step_size, static_error and gain_fullscale.
+     - low, documents
+     - The pending rows and the design note say so.
+     - open: the four rows stand on signoff/pending.

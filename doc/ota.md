@@ -207,6 +207,7 @@ Three model corrections came out of this comparison, each in the analysis' code 
   at a current that fits.
 - The ugf is 96.7 MHz at fs 125 C 1.14 V with the stand-in generators on the cascode gates.
 - The gain is 35.0 to 38.1 dB unboosted. The boosters bring the rest.
+- The unboosted schematic also fails settling, step_size, static_error and gain_fullscale.
 - The inner nodes stand outside their bands at 125 C while the stand-in generators set them. The boosters
   hold them at REF_AN and REF_AP, which stand outside by up to 26.4 and 63.2 mV here.
 - The VBIAS_CM loop's current is the earlier sizing's, so the output common mode sits up to 7.7 mV under VCM.
